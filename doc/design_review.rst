@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it by hand. A second
+reading of the plan and the specification added N1 to N4. Each finding below gives the failing case,
+its severity, the fix taken and the test or run that covers it. A run named here is listed in the
+README with its result, or in ``signoff/pending`` while it is not met or not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A half-LSB unit present during and after the search shifts every DAC level alike, so the
+       sign-only search still ends up to one LSB on one side (1.1 mV at ss_hot).
+     - serious
+     - The half unit has its own control (``half``), raised only while the search runs.
+     - ``logic`` bench (offsets at ±(k + ½) LSB); ``offset_trimmed`` over 10 seeds
+   * - R2
+     - A kit MIM load moves with the capacitor corner (2.69 pF at cap high, 1.41 pF at cap low), so
+       UGB and phase margin would be judged at the wrong load.
+     - serious
+     - The bench load is a plain capacitor of ``{cload}``. The IP's own capacitors stay kit devices.
+     - ``ugb`` at 2.4 pF and ``phase_margin`` at 1.6 pF
+   * - R3
+     - With K = 2 the PMOS diode node pole falls to 125–180 MHz against 60 MHz UGB at ff_cold, and
+       pfet_01v8 at ss_cold leaves the pair no Vds at 1.15 V input.
+     - serious
+     - K = 1 with ID1 = 40 µA. P3 and P4 are sized first for tl, tr ≥ 0.75 V at ss_cold.
+     - ``pair_headroom`` and ``tail_headroom`` rows at every corner; ``phase_margin``
+   * - R4
+     - Flicker noise of a small NMOS mirror and 5 kΩ switches bring the noise to 85–96 µV at ss_hot.
+     - serious
+     - N7 and N8 in strong inversion at L ≈ 1.5 µm, pair W·L ≥ 40 µm², Ron(S1, S3) ≤ 2 kΩ.
+     - ``noise`` at every corner, with its largest contributors printed
+   * - R5
+     - A transmission gate of nfet_01v8 and pfet_01v8 at 0.9 V is nearly off at ss_cold (Ron about
+       100 kΩ), which puts a 32 MHz pole in the loop.
+     - serious
+     - Switches of nfet_01v8_lvt and pfet_01v8_lvt, sized from a DC Ron sweep.
+     - ``switch_ron`` row at every corner
+   * - R6
+     - ``done`` tied to normal mode read high after reset and after an aborted search.
+     - serious
+     - ``done`` is a status bit, cleared by reset and by a rising ``cal_en`` and set when bit 0
+       resolves. An abort restores code 32 with ``done`` low.
+     - ``logic`` bench (abort at every cycle, reset at every cycle); ``system`` reads ``done`` low
+       at enable
+   * - R7
+     - The open-loop output never settles within a bit (τ = CL·rout ≈ 0.7–1.4 µs).
+     - minor
+     - Each decision is an integration of Gm·Vres/CL for eight cycles, Gm·T/CL ≥ 100 at ss_hot.
+     - ``offset_trimmed`` at ss_hot; the ``logic`` bench model integrates
+   * - N1
+     - ``thd``, ``ugb`` and ``phase_margin`` require the extracted core, but a configuration of kind
+       models simulates the schematic and would pass them on it.
+     - serious
+     - The thd and ac benches run ``catcal.extracted``, which fails the run unless cc_ota and
+       cc_trimdac were simulated from their extracted layout. The rows stay pending until then.
+     - ``thd``, ``ugb``, ``phase_margin`` in ``signoff/pending``
+   * - N2
+     - A half unit steered to tl during the search lowers the searched residual, so the final
+       residual lies between +0.5 and +1.5 LSB.
+     - serious
+     - The half unit goes to tr while ``half`` is high. A bit is kept when out is above vcm.
+     - ``logic`` bench; ``main_tt``; ``offset_trimmed``
+   * - N3
+     - It was undefined whether a trim survives ``cal_en`` falling after ``done``.
+     - moderate
+     - A falling ``cal_en`` aborts only a running search. After ``done`` the code and ``done`` are
+       held until reset or the next rising ``cal_en``.
+     - ``logic`` bench (``cal_en`` falls after done)
+   * - N4
+     - The mid-code carry exchanges 31 units for 32 others. With a unit σ of 3 % its error reaches
+       0.53 mV at 3σ and the residual budget 1.23 mV.
+     - serious
+     - DAC units sized for σ ≤ 1 % (carry error 0.18 mV at 3σ, residual budget 0.88 mV).
+     - DAC unit mismatch run (see the datasheet); ``offset_trimmed`` over 10 seeds

@@ -1,0 +1,24 @@
+* catcal_ota: self-calibrating current-mirror ota buffer
+
+.include cc_bias.spice
+.include cc_ota.spice
+.include cc_trimdac.spice
+.include cc_switches.spice
+.include cc_comparator.spice
+
+.subckt catcal_ota vdd vss vin vcm out iref c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cmp
+xbias vdd vss iref vbn vbd cc_bias
+xota vdd vss inp inn out vbn tl tr cc_ota
+xdac vdd vss vbd c0 c1 c2 c3 c4 c5 half tl tr cc_trimdac
+xsw vdd vss vin vcm out inp inn in_vcm fb_open cc_switches
+xcmp vdd vss out vcm cmp_clk cmp cc_comparator
+
+* wire estimates between blocks
+cw_vbn vbn vss 5f
+cw_vbd vbd vss 8f
+cw_inp inp vss 3f
+cw_inn inn vss 3f
+cw_tl tl vss 4f
+cw_tr tr vss 4f
+cw_out out vss 6f
+.ends catcal_ota

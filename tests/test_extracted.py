@@ -1,0 +1,51 @@
+from catcal import extracted
+
+SCHEMATIC = """* The cells of bench thd
+* cc_ota
+.subckt cc_ota vdd vss inp inn out vbn tl tr
+xm1 tl inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2
+cw_tail tail vss 3f
+.ends cc_ota
+"""
+
+EXTRACTED = """* The cells of bench thd
+* cc_ota
+.subckt cc_ota vdd vss inp inn out vbn tl tr
+X0 tl inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2
+C0 tail vss 2.7f
+.ends cc_ota
+* cc_trimdac
+.subckt cc_trimdac vdd vss vbd c0 c1 c2 c3 c4 c5 half tl tr
+cw_vbd vbd vss 8f
+.ends cc_trimdac
+"""
+
+
+def run(tmp_path, text, *cells):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return extracted.main(["--netlist", str(path), *cells])
+
+
+def test_schematic_fails(tmp_path, capsys):
+    assert run(tmp_path, SCHEMATIC, "cc_ota") == 1
+    assert "simulated from its schematic" in capsys.readouterr().err
+
+
+def test_extracted_passes(tmp_path):
+    assert run(tmp_path, EXTRACTED, "cc_ota") == 0
+
+
+def test_one_schematic_of_two_fails(tmp_path):
+    assert run(tmp_path, EXTRACTED, "cc_ota", "cc_trimdac") == 1
+    assert run(tmp_path, EXTRACTED, "cc_trimdac", "cc_ota") == 1
+
+
+def test_missing_cell_fails(tmp_path, capsys):
+    assert run(tmp_path, SCHEMATIC, "cc_trimdac") == 1
+    assert "not in" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert extracted.main(["--netlist", str(tmp_path / "none.spice"), "cc_ota"]) == 1
+    assert "no netlist" in capsys.readouterr().err
