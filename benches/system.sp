@@ -3,7 +3,8 @@ catcal_ota system: power-up, calibration by the controller, offset and thd throu
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include controller.spi
 
-.param t_ramp=1u t_reset=2u t_enable=5.05u t_tone=15u
+* the dac's bias settles about 6 us after the supply ramp, so enable waits until then
+.param t_ramp=1u t_reset=2u t_enable=9.05u t_tone=18u
 .options reltol=1e-4 vntol=1e-7
 
 * supplies, analog and digital
@@ -36,20 +37,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vin) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-tran 2n 45u 0 5n
+tran 2n 48u 0 5n
 
 * done must read low at enable
-meas tran done_at_enable find v(done) at=5.05u
-meas tran t_done when v(done)=0.9 rise=1 from=5.05u
+meas tran done_at_enable find v(done) at=9.05u
+meas tran t_done when v(done)=0.9 rise=1 from=9.05u
 if done_at_enable < 0.5
-  let done_us = (t_done - 5.05e-6) * 1e6
+  let done_us = (t_done - 9.05e-6) * 1e6
   echo "done_us = $&done_us"
 else
   echo "done was high at enable"
 end
 
 let code = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5)) / v(done)
-meas tran code_trimmed find code at=14u
+meas tran code_trimmed find code at=17u
 wrdata system.txt v(out) v(vin)
 .endc
 .end

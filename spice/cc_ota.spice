@@ -1,0 +1,53 @@
+* cc_ota: current-mirror ota, k = 1
+
+.subckt cc_ota vdd vss inp inn out vbn tl tr
+
+* input pair
+* lvt near weak inversion for headroom, w*l = 40 um2 for flicker
+xm1 tl inn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* same as m1
+xm2 tr inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* tail
+* eight tail units of the bias diode, 80 ua
+xm9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+
+* pmos mirrors
+* the diode gates sit one level shift below tl and tr. a plain pfet_01v8 diode drops about 1.2 v
+* at ss_cold, which leaves tl near 0.47 v and puts the pair in triode at the 1.15 v crest.
+* wide for a small source-gate drop, short l keeps the tl pole high
+xp3 tl gl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* k = 1, matches p3
+xp5 nd gl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* same as p3
+xp4 tr gr vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* k = 1, matches p4
+xp6 out gr vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+
+* level shift
+* about 70 kohm, 0.35 V shift at 5 ua
+xrl tl gl vss sky130_fd_pr__res_high_po_0p35 l=67
+* same as xrl
+xrr tr gr vss sky130_fd_pr__res_high_po_0p35 l=67
+* about 0.4 pf, several times the two gates, so the mirror sees tl above a few mhz
+xcl tl gl sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* same as xcl
+xcr tr gr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* half a tail unit, 5 ua
+xsl gl vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* same as xsl
+xsr gr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nmos mirror
+* strong inversion, gm/id near 5, long l for flicker
+xn7 nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* matches n7
+xn8 out nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire estimates
+cw_tail tail vss 3f
+cw_nd nd vss 3f
+cw_gl gl vss 3f
+cw_gr gr vss 3f
+
+.ends cc_ota
