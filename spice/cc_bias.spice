@@ -6,14 +6,14 @@
 xlink iref vbn sky130_fd_pr__res_generic_po w=0.5 l=1
 
 * tail unit, the ota tail is eight of these
-xtail vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xtail vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 
-* four tail units in series, about 2.2 uA for the dac reference
+* four tail units in series, about 2.4 uA for the dac reference
 * a narrow copy loses 18 % at ss and -40 C, the series stack holds its ratio within 2 %
-xcopy1 pgate vbn stack1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xcopy2 stack1 vbn stack2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xcopy3 stack2 vbn stack3 vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xcopy4 stack3 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xcopy1 pgate vbn stack1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+xcopy2 stack1 vbn stack2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+xcopy3 stack2 vbn stack3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+xcopy4 stack3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 
 * long l, strong inversion for ratio matching, vov kept near 0.25 V for headroom at 1.71 V
 xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -10,7 +10,8 @@ xm2 tr inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 
 
 * tail
 * eight tail units of the bias diode, 80 ua
-xm9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* short and wide for a low vdsat at the 0.65 V crest
+xm9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 
 * pmos mirrors
 * the diode gates sit one level shift below tl and tr. a plain pfet_01v8 diode drops about 1.2 v
@@ -34,9 +35,9 @@ xcl tl gl sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * same as xcl
 xcr tr gr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * half a tail unit, 5 ua
-xsl gl vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsl gl vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * same as xsl
-xsr gr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsr gr vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nmos mirror
 * strong inversion, gm/id near 5, long l for flicker
