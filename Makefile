@@ -17,7 +17,7 @@ $(COSIM): $(RTL)
 	mv build/cosim/.so $@
 
 sim: all
-	signoff sim signoff/catcal_ota.toml system --corner tt --at cload=2.4p
+	signoff sim signoff/catcal_ota.toml system --corner tt --samples 0
 
 logic:
 	bash tb/logic.sh
