@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete cases through it by hand. A second
-reading of the plan and the specification added N1 to N4. Each finding below gives the failing case,
+reading of the plan and the specification added N1 to N4. The first cut changed the plan in one
+place, the level-shifted PMOS mirror of cc_ota, and that change was reviewed the same way with short
+runs (L1). Each finding below gives the failing case,
 its severity, the fix taken and the test or run that covers it. A run named here is listed in the
 README with its result, or in ``signoff/pending`` while it is not met or not built.
 
@@ -80,4 +82,14 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
        0.53 mV at 3σ and the residual budget 1.23 mV.
      - serious
      - DAC units sized for σ ≤ 1 % (carry error 0.18 mV at 3σ, residual budget 0.88 mV).
-     - DAC unit mismatch run (see the datasheet); ``offset_trimmed`` over 10 seeds
+     - ``dac_carry`` row over 10 seeds; ``offset_trimmed`` over 10 seeds
+   * - L1
+     - The level shift follows the resistor corner. With ss devices and low passives at −40 °C and
+       1.71 V it falls from 0.345 to 0.258 V, and tl drops to 0.717 V against the 0.75 V planned. The
+       pair margin there is 166 mV. Stability (the RC bypass gives a zero and pole 2 % apart near
+       5.7 MHz), start-up over a 1 µs ramp, recovery from the rails in the track cycle, headroom at
+       five corners, offset drift, noise and power held.
+     - minor
+     - None yet. Lengthening the shift resistors to l = 75 µm holds 0.75 V there and is taken when
+       the crossings are closed.
+     - ``crossings`` in ``signoff/pending``; ``pair_headroom``

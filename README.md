@@ -51,15 +51,18 @@ Enable must wait 8 µs after the supply settles, because the DAC bias takes abou
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from
-`signoff sim signoff/catcal_ota.toml BENCH --corner CORNER` on the first-cut circuit. Offsets are
+Every figure below is from the schematic of the first cut with estimated wire loads. The rows come
+from `make test` (`signoff run signoff/catcal_ota.toml`) on a fresh clone. The figures that no row
+judges yet (DC loop gain, LSB, and THD, UGB and phase margin, whose rows need the extracted core) come
+from `signoff sim signoff/catcal_ota.toml BENCH --corner CORNER` on the same circuit. Offsets are
 nominal except where seeds are named.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | offset after trim (mV) | ≤ 1.0 | 0.293 | 0.317 | 0.108 | 0.010 | system |
-| offset after trim, 10 seeds at tt (mV) | ≤ 1.0 | 0.027 to 0.398 | | | | system |
+| offset after trim, worst of 10 seeds (mV) | ≤ 1.0 | 0.356 | 0.311 | 0.317 | 0.400 | system |
 | offset before trim (mV) | | 0.293 | 0.291 | 0.683 | 0.010 | system |
+| offset before trim, worst of 10 seeds (mV) | | 2.34 | 2.31 | 2.49 | 2.67 | system |
 | done after enable (µs) | ≤ 8 | 6.40 | 6.40 | 6.40 | 6.40 | system |
 | THD after calibration, 2.4 pF (dBc) | ≤ −60 | −79.0 | −79.0 | −77.8 | −80.7 | system |
 | THD, 2.4 pF (dBc), needs extraction | ≤ −60 | −79.0 | −81.8 | −76.4 | −80.7 | thd |
@@ -77,12 +80,12 @@ nominal except where seeds are named.
 | comparator offset σ, 10 seeds (mV) | ≤ 5 | 3.04 | | | | comparator |
 | DAC carry 31→32, 10 seeds at tt (LSB) | ≤ 0.25 | 0.106 | | | | dac |
 
-The THD, UGB and phase-margin rows of the specification are judged on the extracted core, which is
-not drawn yet. Their benches fail on schematics, so these rows stand in signoff/pending with the
-schematic figures above. The tail headroom row is missed at ss_cold and is pending too. The controller
-passes its own bench (`logic`: 0 failures over 396 searches from placed offsets and 134 aborts) and the Icarus reset test
-(0 unknown outputs). The comparator's ss_hot and ff_cold figures and the switch figures were run
-before the tail change, which does not touch those blocks.
+The THD, UGB and phase-margin rows of the specification are judged on the extracted core, which
+is not drawn yet. Their benches fail on schematics, so these rows stand in signoff/pending with the
+schematic figures above. The tail headroom row is missed at ss_cold and is pending too. The
+controller passes its own bench (`logic`: 0 failures over 396 searches from placed offsets and 134
+aborts) and the Icarus reset test (0 unknown outputs). The run of `make test` took 16 minutes on
+8 cores.
 
 ## Use
 
