@@ -36,20 +36,22 @@ xctrl vdig clk_src rst_n cal_en cmp c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_cl
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vin) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
+save v(out) v(vin) v(vdd) v(cal_en) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 tran 2n 48u 0 5n
 
 * done must read low at enable
-meas tran done_at_enable find v(done) at=9.05u
-meas tran t_done when v(done)=0.9 rise=1 from=9.05u
+meas tran t_enable when v(cal_en)=0.9 rise=1
+meas tran done_at_enable find v(done) at=$&t_enable
+meas tran t_done when v(done)=0.9 rise=1 from=$&t_enable
 if done_at_enable < 0.5
-  let done_us = (t_done - 9.05e-6) * 1e6
+  let done_us = (t_done - t_enable) * 1e6
   echo "done_us = $&done_us"
 else
   echo "done was high at enable"
 end
 
-let code = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5)) / v(done)
+meas tran supply find v(vdd) at=17u
+let code = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5)) / supply
 meas tran code_trimmed find code at=17u
 wrdata system.txt v(out) v(vin)
 .endc
