@@ -3,7 +3,7 @@
 module catcal_ctrl_tb;
 
     // analog path at tt
-    localparam real LSB_MV = 0.63;
+    localparam real LSB_MV = 0.71;
     localparam real GAIN_T = 120.0;          // gm*T/CL over the eight integrate cycles
     localparam real COMPARATOR_MV = 15.0;    // 3 sigma
     localparam int  CYCLES_TO_DONE = 64;     // 6.4 us at 10 MHz
