@@ -4,7 +4,6 @@ catcal_ota ac: unity-gain loop gain by a tian probe at the ota inverting input
 .include ../spice/cc_trimdac.spice
 .include ../spice/cc_switches.spice
 .include ../spice/cc_comparator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref_pin 10u

@@ -1,7 +1,6 @@
 comparator: trip point and decision time of the strongarm comparator
 
 .include ../spice/cc_comparator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param cload=2p
 .param first=-20m

@@ -1,6 +1,5 @@
 catcal_ota headroom: input pair and tail margin at both crests of the input swing
 .include ../spice/catcal_ota.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref_pin 10u

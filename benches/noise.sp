@@ -1,6 +1,5 @@
 catcal_ota noise: input-referred noise in unity gain, 1 khz to 10 mhz
 .include ../spice/catcal_ota.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * klu gives wrong .noise results here
 .options sparse

@@ -1,6 +1,5 @@
 catcal_ota power: supply current in normal mode with calibration idle
 .include ../spice/catcal_ota.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include controller.spi
 
 * the reference current is drawn from the ip's own supply

@@ -1,7 +1,6 @@
 switch_ron: on-resistance of the input and feedback switches over the signal range
 
 .include ../spice/cc_switches.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 vdd vdd 0 {vdd}
 vsig sig 0 0.9

@@ -1,6 +1,5 @@
 catcal_ota system: power-up, calibration by the controller, offset and thd through the ip's switches
 .include ../spice/catcal_ota.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include controller.spi
 
 * the dac's bias settles about 6 us after the supply ramp, so enable waits until then

@@ -1,6 +1,5 @@
 catcal_ota thd: unity gain in normal mode, controller held in reset, 0.5 vpp at 100 khz
 .include ../spice/catcal_ota.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include controller.spi
 
 .options reltol=1e-4 vntol=1e-7
