@@ -3,8 +3,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 COSIM := build/cosim/catcal_ctrl.so
 RTL := rtl/catcal_ctrl.sv rtl/catcal_ctrl_cosim.sv
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sim test pytest signoff pending logic clean
+.PHONY: all layout sim test pytest centroid signoff pending logic noise-contributors clean
 
 all: $(COSIM)
 
@@ -16,6 +18,14 @@ $(COSIM): $(RTL)
 	test -f build/cosim/.so || { tail -n 20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# each script writes NAME.mag and NAME.gds into the folder it runs in
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1
+	test -f $@ || { tail -n 20 build/layout/$*.log; exit 1; }
+
 sim: all
 	signoff sim signoff/catcal_ota.toml system --corner tt --samples 0
 
@@ -25,8 +35,16 @@ logic:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+centroid:
+	$(PYTHON) -m catcal.centroid $(wildcard layout/*.tcl)
+
+# the largest noise sources at ss_hot, named on the schematic
+noise-contributors: all
+	signoff sim design/schematic.toml noise_contributors --schematic --corner ss_hot --at cload=2p
+	grep -h '^contributor' build/signoff/schematic.sim.noise_contributors/spec/noise_contributors/*/run.log
+
 # every configuration runs and the pending list is printed before the verdict counts
-signoff: all
+signoff: all layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -36,7 +54,7 @@ signoff: all
 pending:
 	@echo "== signoff/pending: not met or not built yet"; cat signoff/pending
 
-test: pytest signoff
+test: pytest centroid signoff
 
 clean:
 	rm -rf build

@@ -28,14 +28,27 @@ xbclk low 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 xdut vdd 0 vin vcm out iref_pin c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cmp catcal_ota
 cload out 0 {cload}
 
+* replicas of the pair and the tail at the drawn devices' terminal voltages
+* Extraction renumbers the devices of cc_ota, so their operating points cannot be read by name.
+* Each replica has the schematic size and sits at the same gate, drain and source voltages.
+ed1 d1 0 xdut.tl 0 1
+eg1 g1 0 xdut.inn 0 1
+ed2 d2 0 xdut.tr 0 1
+eg2 g2 0 xdut.inp 0 1
+es s 0 xdut.xota.tail 0 1
+egt gt 0 xdut.vbn 0 1
+xrep1 d1 g1 s 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xrep2 d2 g2 s 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xrept s gt 0 0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+
 .control
 set num_threads=1
 
 * low crest
 op
-let pair1 = @m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let pair2 = @m.xdut.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let tail = @m.xdut.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+let pair1 = @m.xrep1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pair2 = @m.xrep2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail = @m.xrept.msky130_fd_pr__nfet_01v8[vds] - @m.xrept.msky130_fd_pr__nfet_01v8[vdsat]
 if pair2 < pair1
   let pair1 = pair2
 end
@@ -46,9 +59,9 @@ echo "input 0.65 V: out $&v(out) V, tl $&v(xdut.tl) V, tr $&v(xdut.tr) V, tail n
 * high crest
 alter vsig dc = 1.15
 op
-let pair1 = @m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let pair2 = @m.xdut.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let tail = @m.xdut.xota.xm9.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+let pair1 = @m.xrep1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let pair2 = @m.xrep2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrep2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail = @m.xrept.msky130_fd_pr__nfet_01v8[vds] - @m.xrept.msky130_fd_pr__nfet_01v8[vdsat]
 if pair2 < pair1
   let pair1 = pair2
 end

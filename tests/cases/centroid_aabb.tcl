@@ -1,0 +1,5 @@
+# the pair typed AABB
+set placement(pair) {
+    {D A A B B D}
+}
+set centroid(pair) common

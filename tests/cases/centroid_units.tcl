@@ -1,0 +1,10 @@
+# 4 x 4 units: bit 3 (8 units) on the rim, bit 2 (4) on the diagonals, bits 1, 0 and H at the centre
+set placement(units) {
+    {D D D D D D}
+    {D 3 2 3 3 D}
+    {D 3 1 0 2 D}
+    {D 2 H 1 3 D}
+    {D 3 3 2 3 D}
+    {D D D D D D}
+}
+set centroid(units) centred
