@@ -114,6 +114,8 @@ def judge(name, rows, rule):
             verdict = "ok" if error <= CENTRED_LIMIT + ROUNDING else "FAIL"
             failures += verdict == "FAIL"
             lines.append(f"{name}: {symbol} centroid {error:.3f} pitch off centre (at most {CENTRED_LIMIT}) {verdict}")
+    elif rule == "none":
+        lines.append(f"{name}: {', '.join(sorted(found))} placed without a matching rule")
     else:
         raise PlacementError(f"{name}: unknown centroid rule '{rule}'")
     return lines, failures

@@ -1,12 +1,18 @@
 import argparse
+import re
 import sys
 
 from catcal.waveform import resolve
 
 
+EXTRACTED_NAME = re.compile(r"^(X|C|Cw|R)\d+$")
+
+
 def subcircuit(lines, name):
-    """Body of .subckt NAME in a netlist, or None."""
+    """Comment line above .subckt NAME and the body, or None."""
     body = None
+    heading = ""
+    previous = ""
     for line in lines:
         words = line.split()
         if not words:
@@ -14,16 +20,22 @@ def subcircuit(lines, name):
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
             body = []
+            heading = previous
         elif body is not None and keyword.startswith(".ends"):
-            return body
+            return heading, body
         elif body is not None:
             body.append(line)
+        previous = line
     return None
 
 
-def is_schematic(body):
-    # a drawn block loses the estimated wire loads (cw_NET) of its schematic
-    return any(line.split()[0].lower().startswith("cw_") for line in body if line.split())
+def is_extracted(name, heading, body):
+    # A drawn block's schematic has no wire loads either, so the guard asks for what only an
+    # extraction has: the run's note that Magic extracted the cell, and every element renumbered.
+    if heading.strip().lower() != f"* {name}, extracted by magic":
+        return False
+    elements = [line.split()[0] for line in body if line.split() and line.split()[0][0] not in "*+."]
+    return bool(elements) and all(EXTRACTED_NAME.match(element) for element in elements)
 
 
 def main(argv=None):
@@ -40,11 +52,11 @@ def main(argv=None):
 
     status = 0
     for cell in args.cells:
-        body = subcircuit(lines, cell)
-        if body is None:
+        found = subcircuit(lines, cell)
+        if found is None:
             print(f"extracted: {cell} is not in {path}", file=sys.stderr)
             status = 1
-        elif is_schematic(body):
+        elif not is_extracted(cell, *found):
             print(f"extracted: {cell} was simulated from its schematic; this row needs its extracted layout",
                   file=sys.stderr)
             status = 1

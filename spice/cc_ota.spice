@@ -45,10 +45,4 @@ xn7 nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8
 * matches n7
 xn8 out nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire estimates
-cw_tail tail vss 3f
-cw_nd nd vss 3f
-cw_gl gl vss 3f
-cw_gr gr vss 3f
-
 .ends cc_ota

@@ -6,15 +6,15 @@ INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 
 INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42"
 UNIT = "sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58"
 SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42"
-WIRE_FF = {5: "4f", 4: "4f", 3: "3f", 2: "2.5f", 1: "2f", 0: "2f", "_half": "2f"}
 CONTROLS = ["c0", "c1", "c2", "c3", "c4", "c5", "half"]
 
 
 def units(suffix, count):
     lines = []
     for index in range(count):
-        lines.append(f"xtop{suffix}_{index} bit{suffix} vbd mid{suffix} vss {UNIT}")
-        lines.append(f"xbottom{suffix}_{index} mid{suffix} vbd vss vss {UNIT}")
+        name = f"{suffix}_{index}" if count > 1 else suffix
+        lines.append(f"xtop{name} bit{suffix} vbd mid{name} vss {UNIT}")
+        lines.append(f"xbottom{name} mid{name} vbd vss vss {UNIT}")
     return lines
 
 
@@ -50,16 +50,10 @@ def netlist():
         lines.append(f"xsteer_tr{bit} bit{bit} c{bit}_b tr vss {SWITCH}")
 
     lines += ["", "* half unit, sized as bit 5, parked on vdd while half is low"]
-    lines += [line.replace("_half_0 ", "_half0 ") for line in units("_half", 1)]
+    lines += units("_half", 1)
     lines.append(f"xsteer_tr_half bit_half half tr vss {SWITCH}")
     lines.append(f"xsteer_vdd_half bit_half half_b vdd vss {SWITCH}")
 
-    lines += ["", "* wire estimates"]
-    for bit in [5, 4, 3, 2, 1, 0, "_half"]:
-        lines.append(f"cw_bit{bit} bit{bit} vss {WIRE_FF[bit]}")
-        lines.append(f"cw_mid{bit} mid{bit} vss {WIRE_FF[bit]}")
-    for control in CONTROLS:
-        lines.append(f"cw_{control}_b {control}_b vss 2f")
     lines.append(".ends cc_trimdac")
     return "\n".join(lines) + "\n"
 

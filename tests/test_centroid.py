@@ -76,3 +76,9 @@ def test_centroid_axes_are_kept_apart():
     assert centre == (1.0, 0.5)
     assert centroid.distance(found["A"], found["B"]) == 2.0
     assert centroid.distance(found["B"], found["A"]) == 2.0
+
+
+def test_rule_none_judges_nothing():
+    lines, failures = centroid.judge("tail", [["T", "T", "D"]], "none")
+    assert failures == 0
+    assert lines == ["tail: T placed without a matching rule"]

@@ -1,0 +1,416 @@
+# input pair: A is M1 (inn, tl), B is M2 (inp, tr)
+set placement(pair) {
+    {D A B B A A B B A A B B A A B B A D}
+}
+set centroid(pair) common
+
+# tl mirror: A is P3 (diode side, tl), B is P5 (nd)
+set placement(mirror_left) {
+    {D A B B A A B B A D}
+}
+set centroid(mirror_left) common
+
+# tr mirror: A is P4 (diode side, tr), B is P6 (out)
+set placement(mirror_right) {
+    {D A B B A A B B A D}
+}
+set centroid(mirror_right) common
+
+# nmos mirror: A is N7 (diode, nd), B is N8 (out). each is split into two fingers of 2 um, because
+# one finger apiece cannot share a centroid
+set placement(mirror_nmos) {
+    {D A B B A D}
+}
+set centroid(mirror_nmos) common
+
+# tail M9, sixteen fingers
+set placement(tail) {
+    {T T T T T T T T T T T T T T T T}
+}
+set centroid(tail) none
+
+# level-shift sinks: L is xsl (gl), R is xsr (gr)
+set placement(shift) {
+    {L R}
+}
+set centroid(shift) none
+
+# terminals of each symbol: gate drain source. pmos dummies sit wholly on vdd, the one net their
+# well lets them share
+set terminals(pair)         {A {inn tl tail} B {inp tr tail} D {vss vss vss}}
+set terminals(mirror_left)  {A {gl tl vdd} B {gl nd vdd} D {vdd vdd vdd}}
+set terminals(mirror_right) {A {gr tr vdd} B {gr out vdd} D {vdd vdd vdd}}
+set terminals(mirror_nmos)  {A {nd nd vss} B {nd out vss} D {vss vss vss}}
+set terminals(tail)         {T {vbn tail vss}}
+set terminals(shift)        {L {vbn gl vss} R {vbn gr vss}}
+
+# unit device of each group: generator, finger width, length
+set unit(pair)         {nfet_01v8_lvt 10 0.5}
+set unit(mirror_left)  {pfet_01v8 6 0.5}
+set unit(mirror_right) {pfet_01v8 6 0.5}
+set unit(mirror_nmos)  {nfet_01v8 2 1.5}
+set unit(tail)         {nfet_01v8 8 0.5}
+set unit(shift)        {nfet_01v8 8 0.5}
+
+# bands from top to bottom, groups left to right
+set pmos_bands {{mirror_left mirror_right}}
+set nmos_bands {{pair tail} {mirror_nmos shift}}
+
+# channel lines from left to right. tracks follow the same order, which keeps tl away from tr and
+# gl away from gr, because their coupling acts differentially on the mirror poles
+set nets {inp inn tl gl vss tail vbn nd out vdd gr tr}
+set ports {vdd vss inp inn out vbn tl tr}
+
+set track_pitch 0.6
+set line_pitch 1.0
+set group_gap 1.5
+set ring_margin 0.8
+set ring_width 0.5
+
+# geometry helpers, all in um on the 5 nm grid
+
+proc um {value} {
+    return "[format %.3f [expr {round($value * 200) / 200.0}]]um"
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via1_at {x y} {
+    paint_box metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_box metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2_at {x y} {
+    paint_box metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    paint_box metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3_at {x y} {
+    paint_box metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_box metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_box via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc line_x {net} {
+    global nets channel_x line_pitch
+    return [expr {$channel_x + [lsearch -exact $nets $net] * $line_pitch}]
+}
+
+# metal2 from x_from to the net's channel line, joined by via2
+proc track_to_line {net x_from y} {
+    set x_line [line_x $net]
+    set x_end [expr {$x_from < $x_line ? $x_line + 0.19 : $x_line - 0.19}]
+    paint_box metal2 $x_from [expr {$y - 0.16}] $x_end [expr {$y + 0.16}]
+    via2_at $x_line $y
+}
+
+proc by_line {a b} {
+    global nets
+    return [expr {[lsearch -exact $nets $a] - [lsearch -exact $nets $b]}]
+}
+
+# unit cells, one per device kind, drawn by the kit generator into a cell of their own
+
+proc unit_cell {group} {
+    global unit
+    lassign $unit($group) device width length
+    set name "cc_ota_[string map {. p} ${device}_w${width}_l${length}]"
+    if {[lsearch -exact [cellname list allcells] $name] < 0} {
+        load $name -silent
+        set generator sky130::sky130_fd_pr__$device
+        ${generator}_draw [dict merge [${generator}_defaults] \
+            [list w $width l $length nf 1 guard 0 topc 0 botc 1]]
+        load cc_ota
+    }
+    return $name
+}
+
+proc group_pitch {group} {
+    global unit
+    return [expr {[lindex $unit($group) 2] + 1.1}]
+}
+
+proc group_width {group} {
+    global placement
+    set slots 0
+    foreach row $placement($group) {
+        set slots [expr {max($slots, [llength $row])}]
+    }
+    return [expr {$slots * [group_pitch $group]}]
+}
+
+# one band holds row r of each of its groups. every unit has its own diffusion, so a slot is wired
+# by its symbol alone and any order of the same symbols gives the same circuit. sources and drains
+# rise in metal1 to metal2 tracks above the row, gates fall to tracks below, and each track runs to
+# its net's metal3 line in the channel. returns {left bottom right top}
+
+proc draw_band {groups row_index x_left y_top} {
+    global placement terminals unit track_pitch group_gap
+
+    set above {}
+    set below {}
+    set half_width 0.0
+    foreach group $groups {
+        set row [lindex $placement($group) $row_index]
+        foreach symbol $row {
+            lassign [dict get $terminals($group) $symbol] gate drain source
+            lappend above $drain $source
+            lappend below $gate
+        }
+        set half_width [expr {max($half_width, [lindex $unit($group) 1] / 2.0)}]
+    }
+    set above [lsort -unique -command by_line $above]
+    set below [lsort -unique -command by_line $below]
+
+    # track heights
+    set top_track [expr {$y_top - 0.2}]
+    set y_device [expr {$top_track - ([llength $above] - 1) * $track_pitch - 0.8 - $half_width - 0.2}]
+    set index 0
+    foreach net $above {
+        dict set track_y above $net [expr {$top_track - $index * $track_pitch}]
+        incr index
+    }
+    set first_gate [expr {$y_device - $half_width - 0.5 - 0.8}]
+    set index 0
+    foreach net $below {
+        dict set track_y below $net [expr {$first_gate - $index * $track_pitch}]
+        incr index
+    }
+    set y_bottom [expr {$first_gate - ([llength $below] - 1) * $track_pitch - 0.2}]
+
+    # units and their straps
+    set x $x_left
+    foreach group $groups {
+        set cell [unit_cell $group]
+        set pitch [group_pitch $group]
+        set offset [expr {[lindex $unit($group) 2] / 2.0 + 0.145}]
+        set slot 0
+        foreach symbol [lindex $placement($group) $row_index] {
+            lassign [dict get $terminals($group) $symbol] gate drain source
+            set x_slot [expr {$x + ($slot + 0.5) * $pitch}]
+            box values [um $x_slot] [um $y_device] [um $x_slot] [um $y_device]
+            getcell $cell child 0 0
+
+            foreach {net x_strap} [list $source [expr {$x_slot - $offset}] $drain [expr {$x_slot + $offset}]] {
+                set y_track [dict get $track_y above $net]
+                paint_box metal1 [expr {$x_strap - 0.115}] $y_device [expr {$x_strap + 0.115}] $y_track
+                via1_at $x_strap $y_track
+            }
+            set y_track [dict get $track_y below $gate]
+            paint_box metal1 [expr {$x_slot - 0.115}] $y_track [expr {$x_slot + 0.115}] $y_device
+            via1_at $x_slot $y_track
+            incr slot
+        }
+        set x [expr {$x + [group_width $group] + $group_gap}]
+    }
+    set x_right [expr {$x - $group_gap}]
+
+    foreach side {above below} {
+        dict for {net y} [dict get $track_y $side] {
+            track_to_line $net [expr {$x_left - 0.3}] $y
+        }
+    }
+    return [list [expr {$x_left - 0.3}] $y_bottom $x_right $y_top]
+}
+
+proc band_rows {groups} {
+    global placement
+    set rows 0
+    foreach group $groups {
+        set rows [expr {max($rows, [llength $placement($group)])}]
+    }
+    return $rows
+}
+
+# tap ring of tap diffusion, contacts, local interconnect and metal1 around an inner rectangle.
+# contacts stop short of the corners, where crossing strips would leave slivers
+proc tap_ring {tap contact x1 y1 x2 y2} {
+    global ring_width
+    set outer_x1 [expr {$x1 - $ring_width}]
+    set outer_y1 [expr {$y1 - $ring_width}]
+    set outer_x2 [expr {$x2 + $ring_width}]
+    set outer_y2 [expr {$y2 + $ring_width}]
+    foreach side [list \
+        [list $outer_x1 $outer_y1 $outer_x2 $y1] \
+        [list $outer_x1 $y2 $outer_x2 $outer_y2] \
+        [list $outer_x1 $outer_y1 $x1 $outer_y2] \
+        [list $x2 $outer_y1 $outer_x2 $outer_y2]] {
+        lassign $side a b c d
+        paint_box $tap $a $b $c $d
+        paint_box locali [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
+        paint_box metal1 [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
+    }
+    foreach y [list [expr {$y1 - $ring_width / 2.0}] [expr {$y2 + $ring_width / 2.0}]] {
+        paint_box $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+        paint_box viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    }
+    foreach x [list [expr {$x1 - $ring_width / 2.0}] [expr {$x2 + $ring_width / 2.0}]] {
+        paint_box $contact [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
+        paint_box viali [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
+    }
+}
+
+# start from an empty cell, since load reads a cell left by an earlier run
+foreach file [glob -nocomplain cc_ota*.mag cc_ota.gds] {
+    file delete $file
+}
+drc off
+load cc_ota -silent
+
+# the channel sits right of the widest band
+set widest 0.0
+foreach band [concat $pmos_bands $nmos_bands] {
+    set width [expr {-$group_gap}]
+    foreach group $band {
+        set width [expr {$width + [group_width $group] + $group_gap}]
+    }
+    set widest [expr {max($widest, $width)}]
+}
+set x_left 0.0
+set channel_x [expr {$x_left + $widest + $ring_margin + $ring_width + 2.0}]
+
+# pmos bands in one nwell with an ntap ring
+set y_cursor 0.0
+set extent {}
+foreach band $pmos_bands {
+    for {set row 0} {$row < [band_rows $band]} {incr row} {
+        lassign [draw_band $band $row $x_left $y_cursor] left bottom right top
+        lappend extent $left $bottom $right $top
+        set y_cursor [expr {$bottom - 1.0}]
+    }
+}
+set pmos_left [tcl::mathfunc::min {*}[lmap {a b c d} $extent {set a}]]
+set pmos_bottom [tcl::mathfunc::min {*}[lmap {a b c d} $extent {set b}]]
+set pmos_right [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set c}]]
+set pmos_top [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set d}]]
+set ring_x1 [expr {$pmos_left - $ring_margin}]
+set ring_y1 [expr {$pmos_bottom - $ring_margin}]
+set ring_x2 [expr {$pmos_right + $ring_margin}]
+set ring_y2 [expr {$pmos_top + $ring_margin}]
+tap_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
+paint_box nwell [expr {$ring_x1 - $ring_width - 0.3}] [expr {$ring_y1 - $ring_width - 0.3}] \
+    [expr {$ring_x2 + $ring_width + 0.3}] [expr {$ring_y2 + $ring_width + 0.3}]
+set y_vdd [expr {$ring_y2 + $ring_width / 2.0}]
+via1_at [expr {$ring_x2 + $ring_width / 2.0}] $y_vdd
+track_to_line vdd [expr {$ring_x2 + $ring_width / 2.0}] $y_vdd
+set y_top [expr {$ring_y2 + $ring_width + 0.3}]
+
+# nmos bands with a substrate ring
+set y_cursor [expr {$ring_y1 - $ring_width - 0.3 - 1.5 - $ring_width - $ring_margin}]
+set extent {}
+foreach band $nmos_bands {
+    for {set row 0} {$row < [band_rows $band]} {incr row} {
+        lassign [draw_band $band $row $x_left $y_cursor] left bottom right top
+        lappend extent $left $bottom $right $top
+        set y_cursor [expr {$bottom - 1.0}]
+    }
+}
+set nmos_left [tcl::mathfunc::min {*}[lmap {a b c d} $extent {set a}]]
+set nmos_bottom [tcl::mathfunc::min {*}[lmap {a b c d} $extent {set b}]]
+set nmos_right [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set c}]]
+set nmos_top [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set d}]]
+set ring_x1 [expr {$nmos_left - $ring_margin}]
+set ring_y1 [expr {$nmos_bottom - $ring_margin}]
+set ring_x2 [expr {$nmos_right + $ring_margin}]
+set ring_y2 [expr {$nmos_top + $ring_margin}]
+tap_ring psubdiff psubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
+set y_vss [expr {$ring_y1 - $ring_width / 2.0}]
+via1_at [expr {$ring_x2 + $ring_width / 2.0}] $y_vss
+track_to_line vss [expr {$ring_x2 + $ring_width / 2.0}] $y_vss
+
+# level-shift resistors below the ring and under the channel. the near end goes straight to its
+# line, the far end returns over the resistor body
+set resistor_cell cc_ota_res_high_po_0p35_l67
+load $resistor_cell -silent
+sky130::sky130_fd_pr__res_high_po_0p35_draw \
+    [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] {l 67 guard 0}]
+load cc_ota
+
+# the generator's cell reaches 35.6 um either side of its origin, with its contacts centred at 34.5 um
+set resistor_reach 35.6
+set contact_offset 34.5
+set y_resistor [expr {$ring_y1 - $ring_width - 2.0}]
+set x_resistor [expr {$ring_x1 - $ring_width + $resistor_reach}]
+foreach {near far} {tl gl tr gr} {
+    box values [um $x_resistor] [um $y_resistor] [um $x_resistor] [um $y_resistor]
+    getcell $resistor_cell 90 child 0 0
+    set x_near [expr {$x_resistor + $contact_offset}]
+    set x_far [expr {$x_resistor - $contact_offset}]
+    paint_box metal1 [expr {$x_near - 0.6}] [expr {$y_resistor - 0.16}] [expr {$x_near + 0.6}] [expr {$y_resistor + 0.16}]
+    paint_box metal1 [expr {$x_far - 0.6}] [expr {$y_resistor - 0.16}] [expr {$x_far + 0.6}] [expr {$y_resistor + 0.16}]
+    via1_at $x_near $y_resistor
+    track_to_line $near $x_near $y_resistor
+    via1_at $x_far $y_resistor
+    paint_box metal2 [expr {$x_far - 0.16}] [expr {$y_resistor - 0.16}] [expr {$x_far + 0.16}] [expr {$y_resistor + 1.16}]
+    track_to_line $far $x_far [expr {$y_resistor + 1.0}]
+    set y_resistor [expr {$y_resistor - 3.0}]
+}
+set y_bottom [expr {$y_resistor + 3.0 - 1.0}]
+
+# mim capacitors over the devices, one above the other. the top plate leaves to the right in metal4,
+# the bottom plate through its left strip and a lane above
+set cap_cell cc_ota_cap_mim_m3_1_w14_l14
+load $cap_cell -silent
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 14 l 14}]
+load cc_ota
+
+# the generator's cell spans 7.93 um by 7.2 um about its origin. turned by 180 degrees, its bottom
+# plate strip lies 7.43 to 7.91 um left of the origin and its top plate reaches 7.5 um to the right
+set cap_half_height 7.2
+set strip_inner 7.43
+set strip_outer 7.91
+set x_cap [expr {$x_left + 8.5}]
+set y_cap [expr {$y_top - 9.0}]
+foreach {top bottom} {tl gl tr gr} {
+    box values [um $x_cap] [um $y_cap] [um $x_cap] [um $y_cap]
+    getcell $cap_cell 180 child 0 0
+    paint_box metal4 [expr {$x_cap + 7.0}] [expr {$y_cap - 0.25}] [expr {[line_x $top] + 0.2}] [expr {$y_cap + 0.25}]
+    via3_at [line_x $top] $y_cap
+    set y_lane [expr {$y_cap + $cap_half_height + 0.7}]
+    paint_box metal4 [expr {$x_cap - $strip_outer}] [expr {$y_cap + 6.0}] [expr {$x_cap - $strip_inner}] [expr {$y_lane + 0.25}]
+    paint_box metal4 [expr {$x_cap - $strip_outer}] [expr {$y_lane - 0.25}] [expr {[line_x $bottom] + 0.2}] [expr {$y_lane + 0.25}]
+    via3_at [line_x $bottom] $y_lane
+    set y_cap [expr {$y_cap - 2 * $cap_half_height - 2.0}]
+}
+
+# channel lines, with the ports and the probed inner nets labelled on them
+foreach net $nets {
+    set x [line_x $net]
+    paint_box metal3 [expr {$x - 0.25}] $y_bottom [expr {$x + 0.25}] $y_top
+}
+set labelled $ports
+foreach net $nets {
+    if {[lsearch -exact $labelled $net] < 0} {
+        lappend labelled $net
+    }
+}
+foreach net $labelled {
+    set x [line_x $net]
+    box values [um [expr {$x - 0.25}]] [um [expr {$y_top - 0.5}]] [um [expr {$x + 0.25}]] [um $y_top]
+    label $net n metal3
+    set index [lsearch -exact $ports $net]
+    if {$index >= 0} {
+        port make [expr {$index + 1}]
+    }
+}
+
+# write before drc, because a second cif pass in one session (drc makes one) drops the rpm implant
+# of the high-ohm resistors
+writeall force
+gds write cc_ota
+
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+foreach {rule places} [drc listall why] {
+    puts "drc: [llength $places] x $rule"
+}
+quit -noprompt
