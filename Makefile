@@ -6,7 +6,7 @@ RTL := rtl/catcal_ctrl.sv rtl/catcal_ctrl_cosim.sv
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout sim test pytest centroid signoff pending logic noise-contributors clean
+.PHONY: all layout sim test pytest centroid signoff pending logic noise-contributors crossings clean
 
 all: $(COSIM)
 
@@ -31,6 +31,10 @@ sim: all
 
 logic:
 	bash tb/logic.sh
+
+# each block's shortest testbench at the crossings, by hand and outside CI
+crossings: all layout
+	$(PYTHON) crossings/report.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

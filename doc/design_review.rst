@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by working concrete cases through it by hand. A second
 reading of the plan and the specification added N1 to N4. The first cut changed the plan in one
 place, the level-shifted PMOS mirror of cc_ota, and that change was reviewed the same way with short
-runs (L1). Each finding below gives the failing case,
+runs (L1). The review of the first cut and of the plan for the drawn core added D1 to D7. Each finding below gives the failing case,
 its severity, the fix taken and the test or run that covers it. A run named here is listed in the
 README with its result, or in ``signoff/pending`` while it is not met or not built.
 
@@ -93,3 +93,53 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
      - None yet. Lengthening the shift resistors to l = 75 µm holds 0.75 V there and is taken when
        the crossings are closed.
      - ``crossings`` in ``signoff/pending``; ``pair_headroom``
+   * - D1
+     - Every deck included the kit's standard-cell SPICE by an absolute path, so no bench ran on a
+       machine whose kit lies under another ``PDK_ROOT``.
+     - serious
+     - The configuration includes it once, as ``$PDK_ROOT/...`` in ``[spice] include``. No deck
+       names a kit path.
+     - every bench in CI on a fresh clone
+   * - D2
+     - ``catcal.extracted`` knew a schematic by its ``cw_`` wire loads. A drawn block's schematic has
+       none, so thd, ugb and phase_margin could pass on schematics.
+     - serious
+     - The guard asks for what only an extraction has: the run's note that Magic extracted the cell
+       above its ``.subckt``, and every element renumbered (``X0``, ``Cw0``).
+     - ``tests/test_extracted.py`` (a schematic without wire loads fails); the thd and ac benches
+   * - D3
+     - ``tail_headroom`` is 28.4 mV at ss_cold against the project's 50 mV, with three recorded
+       attempts and an analysis of the tail's Vdsat floor at −40 °C.
+     - minor
+     - The row carries its three attempts in ``out_of_reach`` and stays pending. The row guards THD
+       at the 0.65 V crest, which holds on the extracted core.
+     - ``thd`` at ss_cold, extracted; ``tail_headroom`` printed as unmet
+   * - D4
+     - The noise and headroom decks read devices of cc_ota by name. Extraction renumbers them, so
+       both rows would fail once cc_ota is drawn.
+     - serious
+     - The noise deck prints only the total, and ``make noise-contributors`` names the sources on
+       the schematic. The headroom deck reads Vds − Vdsat from bench replicas of the pair and the
+       tail held at the drawn devices' node voltages.
+     - ``noise``, ``pair_headroom`` and ``tail_headroom`` on the extracted core at every corner
+   * - D5
+     - cc_trimdac joined each bit's unit stacks at one middle net. Drawn stacks each have their own,
+       and LVS merges no series devices, so the layout could not match.
+     - serious
+     - One middle net a unit in ``cc_trimdac.py``. Dummy units are tied wholly to vss.
+     - cc_trimdac LVS in ``signoff/cc_trimdac.toml``; ``dac_carry`` over 10 seeds
+   * - D6
+     - A finger-order slip in the pair (ABBA typed AABB) or a slip in the DAC's unit map passes DRC
+       and LVS, and ngspice's mismatch has no gradient, so nothing would fail on a broken centroid.
+     - serious
+     - Each layout script keeps its placement as data and draws from it. ``catcal/centroid.py``
+       reads the data back and fails a pair whose centroids differ by more than 0.1 pitch, or a DAC
+       bit more than half a pitch off the array centre.
+     - ``make centroid`` in ``make test``; its tests; the planted layout fault
+   * - D7
+     - ``catcal_ota.toml`` simulates a drawn block only from its extraction, so a circuit fault
+       planted in a drawn block's schematic changes nothing there.
+     - serious
+     - The circuit fault goes into an undrawn block (cc_switches), aimed at the short switch_ron
+       bench.
+     - the ``switch_narrow_nfet`` fault

@@ -1,0 +1,366 @@
+#!/usr/bin/env python3
+"""Run each block's shortest testbench at the crossings and write doc/crossings.md."""
+
+import argparse
+import concurrent.futures
+import datetime
+import os
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/crossings.toml"
+OUT = Path("build/crossings/runs")
+DOC = Path("doc/crossings.md")
+
+CROSSINGS = ["ff_hot_low", "ss_cold_lowrc", "ff_hot_highrc"]
+SYSTEM_CORNERS = ["tt"] + CROSSINGS
+COLUMNS = ["tt"] + CROSSINGS
+
+# bench, the blocks it holds, extra flags; the system testbench is the longest, so it starts first
+BENCHES = [
+    ("system", "catcal_ota with catcal_ctrl", ["--samples", "0", "--at", "cload=1.6p,2.4p"]),
+    ("dac", "cc_bias, cc_trimdac", []),
+    ("trim", "cc_ota", []),
+    ("ac", "cc_ota", []),
+    ("switch_ron", "cc_switches", []),
+    ("comparator", "cc_comparator", []),
+    ("headroom", "cc_ota", []),
+]
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+ECHO_FIGURE = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*) = ', re.MULTILINE)
+
+
+def load_config(path):
+    """Corners and rows of a configuration, with its includes."""
+    data = tomllib.loads((ROOT / path).read_text())
+    corners = {}
+    rows = []
+    benches = {}
+    include = data.get("include")
+    if include:
+        corners, rows, benches = load_config(include)
+    for corner in data.get("corner", []):
+        corners[corner["name"]] = corner
+    rows.extend(data.get("spec", []))
+    for bench in data.get("bench", []):
+        benches[bench["name"]] = bench
+    return corners, rows, benches
+
+
+def figure_number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
+def run_folder_key(name, corner):
+    """Split a run folder name such as ff_hot_low_cload_2.4p_sample_3 into (cload, sample)."""
+    rest = name[len(corner):]
+    sample = None
+    match = re.search(r"_sample_(\d+)$", rest)
+    if match:
+        sample = int(match.group(1))
+        rest = rest[:match.start()]
+    cload = None
+    match = re.match(r"_cload_(\S+)$", rest)
+    if match:
+        cload = match.group(1)
+    return cload, sample
+
+
+def read_figures(path):
+    figures = {}
+    if path.is_file():
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                value = figure_number(match.group(2))
+                if value is not None:
+                    figures[match.group(1)] = value
+    return figures
+
+
+def simulate(bench, corner, flags):
+    out = OUT / f"{bench}.{corner}"
+    if (ROOT / out).exists():
+        shutil.rmtree(ROOT / out)
+    (ROOT / out).mkdir(parents=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1",
+               "--out", str(out)] + flags
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    seconds = time.monotonic() - start
+    (ROOT / out.parent / f"{bench}.{corner}.log").write_text(result.stdout + result.stderr)
+    return {"bench": bench, "corner": corner, "command": command, "returncode": result.returncode,
+            "output": result.stdout + result.stderr, "seconds": seconds, "out": out}
+
+
+def collect(job, rows_by_about):
+    """Figures of every run of one process, the rows signoff judged there, and its failures."""
+    bench, corner, out = job["bench"], job["corner"], ROOT / job["out"]
+    runs = {}
+    folder = out / "spec" / bench
+    if folder.is_dir():
+        for run in sorted(folder.iterdir()):
+            if not run.is_dir() or not run.name.startswith(corner):
+                continue
+            figures = read_figures(run / "run.log")
+            figures.update(read_figures(run / "post.log"))
+            runs[run_folder_key(run.name, corner)] = figures
+
+    judged = []
+    table = out / "spec" / "table.md"
+    if table.is_file():
+        for line in table.read_text().splitlines()[2:]:
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[0] in rows_by_about:
+                judged.append({"row": rows_by_about[cells[0]], "worst": figure_number(cells[2]),
+                               "where": cells[4], "status": cells[7]})
+
+    # a line that signoff prints about one run and that is not a list of figures reports a failure
+    failures = []
+    prefix = f"{bench} {corner}"
+    for line in job["output"].splitlines():
+        if not line.startswith(prefix):
+            continue
+        head, _, message = line.partition(": ")
+        if message and "=" not in message.split(",")[0]:
+            failures.append((head[len(bench) + 1:], message.strip()))
+    if not runs:
+        failures.append((corner, f"no run folder left (signoff sim exited with {job['returncode']})"))
+    job.update(runs=runs, judged=judged, failures=failures)
+    return job
+
+
+def bench_figures(bench, config_benches, rows, jobs):
+    """Figures that the deck echoes, that its post prints, and that a row judges, in that order."""
+    names = []
+    deck = config_benches[bench].get("deck")
+    if deck:
+        names += ECHO_FIGURE.findall((ROOT / deck).read_text())
+    for job in jobs:
+        names += sorted(post_names(job))
+    names += [row["figure"].split(".", 1)[1] for row in rows if row["figure"].split(".", 1)[0] == bench]
+    return list(dict.fromkeys(names))
+
+
+def post_names(job):
+    names = set()
+    folder = ROOT / job["out"] / "spec" / job["bench"]
+    if folder.is_dir():
+        for run in folder.iterdir():
+            names.update(read_figures(run / "post.log"))
+    return names
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts)
+
+
+def misses(row, value):
+    if value is None:
+        return False
+    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+
+
+def number(value):
+    if value is None:
+        return "–"
+    if value == 0:
+        return "0"
+    return f"{value:.4g}"
+
+
+def row_cload(row):
+    cload = row.get("at", {}).get("cload")
+    return cload if isinstance(cload, str) else None
+
+
+def table_lines(jobs, config_benches, rows):
+    lines = ["| Bench | Figure | Load | Rows | Limit | " + " | ".join(COLUMNS) + " |",
+             "|---|---|---|---|---|" + "---|" * len(COLUMNS)]
+    failed_runs = []
+    for bench, _, _ in BENCHES:
+        bench_jobs = [job for job in jobs if job["bench"] == bench]
+        if not bench_jobs:
+            continue
+        by_corner = {job["corner"]: job for job in bench_jobs}
+        bench_rows = [row for row in rows if row["figure"].split(".", 1)[0] == bench and not row.get("stretch")]
+        loads = sorted({key[0] for job in bench_jobs for key in job["runs"]} - {None}) or [None]
+        for figure in bench_figures(bench, config_benches, rows, bench_jobs):
+            for cload in loads:
+                # a row's limit holds at both loads, since the specification's load is 2 pF within 20 %
+                figure_rows = [row for row in bench_rows if row["figure"] == f"{bench}.{figure}"
+                               and not row.get("samples")]
+                cells = []
+                for column in COLUMNS:
+                    job = by_corner.get(column)
+                    if job is None:
+                        cells.append("not run")
+                        continue
+                    nominal = job["runs"].get((cload, None), {})
+                    seeds = [figures[figure] for key, figures in job["runs"].items()
+                             if key[0] == cload and key[1] is not None and figure in figures]
+                    if figure in nominal:
+                        value, note = nominal[figure], ""
+                    elif seeds:
+                        value, note = statistics.fmean(seeds), f" (mean of {len(seeds)} seeds)"
+                    else:
+                        cells.append("**failed**")
+                        continue
+                    missed = [row["name"] for row in figure_rows if misses(row, value)]
+                    cells.append(f"**{number(value)} missed**" if missed else number(value) + note)
+                names = ", ".join(row["name"] if row_cload(row) in (None, cload) else f"{row['name']} at {row_cload(row)}"
+                                  for row in figure_rows) or "none"
+                limit = "; ".join(dict.fromkeys(limit_text(row) for row in figure_rows)) or "none"
+                lines.append(f"| {bench} | {figure} | {cload or '–'} | {names} | {limit} | " + " | ".join(cells) + " |")
+
+        # rows over mismatch seeds, as signoff reports them
+        for row in bench_rows:
+            if not row.get("samples"):
+                continue
+            cells = []
+            for column in COLUMNS:
+                job = by_corner.get(column)
+                judged = [item for item in job["judged"] if item["row"] == row["name"]] if job else []
+                if job is None:
+                    cells.append("not run")
+                elif bench == "system":
+                    cells.append("seeds not run")
+                elif not judged or judged[0]["worst"] is None:
+                    cells.append("**failed**")
+                elif "missed" in judged[0]["status"]:
+                    cells.append(f"**{number(judged[0]['worst'])} missed**")
+                else:
+                    cells.append(number(judged[0]["worst"]))
+            statistic = row.get("statistic", "worst")
+            figure = row["figure"].split(".", 1)[1]
+            lines.append(f"| {bench} | {figure}, {statistic} of {row['samples']} seeds | {row_cload(row) or '–'} | "
+                         f"{row['name']} | {limit_text(row)} | " + " | ".join(cells) + " |")
+
+        for job in bench_jobs:
+            failed_runs += [(bench, where, message) for where, message in job["failures"]]
+    return lines, failed_runs
+
+
+def corner_lines(corners):
+    lines = ["| Corner | Devices | Supply (V) | Temperature (°C) | Resistors and capacitors |",
+             "|---|---|---|---|---|"]
+    for name in COLUMNS:
+        corner = corners[name]
+        passives = "typical"
+        if "res" in corner:
+            passives = f"res {corner['res']}, cap {corner['cap']}"
+        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {passives} |")
+    return lines
+
+
+def git_state():
+    def git(*arguments):
+        result = subprocess.run(["git", "--no-optional-locks", *arguments], cwd=ROOT,
+                                capture_output=True, text=True)
+        return result.stdout
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    changed = git("status", "--porcelain", "--", "spice", "benches", "signoff", "crossings", "rtl")
+    files = [line[3:] for line in changed.splitlines()]
+    return commit, files
+
+
+def write_doc(jobs, corners, rows, config_benches, seconds, started, max_jobs):
+    commit, changed = git_state()
+    lines, failed_runs = table_lines(jobs, config_benches, rows)
+
+    text = ["# Crossings", "",
+            "This file is generated by crossings/report.py (`make crossings`). Edit the generator, not this file.", "",
+            "The four sign-off corners leave out some combinations that the specification's ranges allow. "
+            "Each block's shortest testbench is run once at three of these crossings, and the system testbench "
+            "also at tt, through `signoff sim` with the configuration crossings/crossings.toml, which adds the "
+            "crossings to the corners of signoff/catcal_ota.toml. The crossings are run by hand, outside CI, "
+            "and none of them is a sign-off corner.", "",
+            *corner_lines(corners), "",
+            "## Results", "",
+            "The drawn blocks (cc_ota and cc_trimdac) are simulated from their extraction and the others from "
+            f"their schematics, as in CI. Every figure is from the run of {started} on "
+            f"commit {commit}"
+            + (f" with local changes to {', '.join(changed)}." if changed else "."),
+            "Only the system testbench runs at tt, as a reference. "
+            "A figure is nominal unless its line names seeds. The system testbench runs without mismatch here, "
+            "so its rows over seeds are not run. Limits are those of the rows in signoff/catcal_ota.toml and "
+            "the locked limits it includes. A row's limit is applied at both loads, because the specification's "
+            "load is 2 pF within 20 %, and a figure outside it is marked missed.", "",
+            *lines, ""]
+
+    text += ["## Runs that failed", ""]
+    if failed_runs:
+        text += ["| Bench | Where | What signoff reported |", "|---|---|---|"]
+        text += [f"| {bench} | {where} | {message} |" for bench, where, message in failed_runs]
+    else:
+        text.append("Every run left its figures.")
+    text.append("")
+
+    text += ["## Run time", "",
+             f"The run took {seconds / 60:.1f} minutes with at most {max_jobs} `signoff sim` processes at once, "
+             "each on one core. Each process is one testbench at one corner.", "",
+             "| Bench | Blocks | " + " | ".join(COLUMNS) + " |", "|---|---|" + "---|" * len(COLUMNS)]
+    for bench, blocks, _ in BENCHES:
+        by_corner = {job["corner"]: job for job in jobs if job["bench"] == bench}
+        if by_corner:
+            text.append(f"| {bench} | {blocks} | " + " | ".join(
+                f"{by_corner[column]['seconds']:.0f} s" if column in by_corner else "–" for column in COLUMNS) + " |")
+    text.append("")
+    (ROOT / DOC).write_text("\n".join(text))
+    return failed_runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=4, help="signoff sim processes at once, at most 4")
+    parser.add_argument("--bench", action="append", help="only these benches (the doc then lists only them)")
+    args = parser.parse_args(argv)
+    max_jobs = max(1, min(args.jobs, 4))
+
+    corners, rows, config_benches = load_config(CONFIG)
+    rows_by_about = {row["about"]: row["name"] for row in rows}
+
+    plan = []
+    for bench, _, flags in BENCHES:
+        if args.bench and bench not in args.bench:
+            continue
+        for corner in SYSTEM_CORNERS if bench == "system" else CROSSINGS:
+            plan.append((bench, corner, flags))
+
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    start = time.monotonic()
+    (ROOT / OUT).mkdir(parents=True, exist_ok=True)
+    jobs = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max_jobs) as pool:
+        futures = [pool.submit(simulate, *step) for step in plan]
+        for future in concurrent.futures.as_completed(futures):
+            job = collect(future.result(), rows_by_about)
+            jobs.append(job)
+            print(f"{job['bench']} at {job['corner']}: {job['seconds']:.0f} s, "
+                  f"{len(job['failures'])} failure(s)", flush=True)
+    seconds = time.monotonic() - start
+
+    failed_runs = write_doc(jobs, corners, rows, config_benches, seconds, started, max_jobs)
+    print(f"wrote {DOC} in {seconds / 60:.1f} minutes, {len(failed_runs)} failed run(s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -49,8 +49,38 @@ first cut.
 - **Comparator offset σ of 3.8 mV with a w = 4 or w = 8 pair**, too close to the 5 mV budget. Fix:
   pair w = 12, l = 0.5, latch devices at l = 0.5. σ is now 3.0 mV over 10 seeds at tt.
 
+- **Comparator idle current over 100 nA at ff and 85 °C** (111.6 nA at 1.71 V and 144.4 nA at 1.89 V
+  with high passives, `make crossings`). Four off pfet_01v8 at l = 0.15 in the output buffers and the
+  NAND latch leaked about 32 nA each. Fix: the PMOS of the buffers and the latch are pfet_01v8_hvt, as
+  in the kit's standard cells. Idle current is now 18.9 nA there, and resolve time at ss_cold rose from
+  1.11 to 1.42 ns.
+
 ## System
 
 - **Offset before trim still drifting 4 µs after the supply ramp.** vbd carries several picofarads of
   unit gates fed by about 2 µA, so the DAC current reaches 99 % only 5.8 µs after the ramp. Fix in the
   system testbench: enable at 9.05 µs, 8 µs after the ramp ends. The datasheet states the wait.
+
+## Drawn core
+
+Runs here are `signoff run signoff/cc_ota.toml`, `signoff run signoff/cc_trimdac.toml` and benches of
+`signoff/catcal_ota.toml` with both blocks extracted.
+
+- **High-ohm resistors read back as generic poly in LVS.** Magic 8.3.629 drops the RPM implant of
+  res_high_po on a second GDS pass in one session, and the DRC check inside the script makes one. Fix:
+  cc_ota.tcl writes the GDS before it runs DRC.
+- **Tap-ring corners failed DRC** (licon.1 and mcon.2 at each corner). The contact strips of the ring
+  crossed at the corners and left slivers. Fix: the contacts stop short of the corners.
+- **tl coupled to tr and gl to gr** (17.4 and 21.0 fF) through adjacent channel lines. Fix: the channel
+  order puts a supply or a same-side node between the two halves (1.2 and 4.1 fF).
+- **Stale cells from an earlier run.** Magic's `load` reads cells left on disk. Fix: each script deletes
+  its own cells before it draws.
+- **A trim DAC layout could not match its schematic.** Each bit's unit stacks shared one middle net,
+  while a drawn stack has its own, and LVS merges no series devices. Fix: one middle net a unit in
+  cc_trimdac.py. dac_carry is 0.106 LSB worst over 10 seeds at tt, as before.
+- **Latch-up spacing (LU.2) in the DAC array.** The 20 µm units lay more than 15 µm from a p-tap with
+  only a ring round the array. Fix: a tap under each vss column rail and a strip under the side vss line.
+- **Metal1 below minimum area** on the unused gate contacts of the minimum switches and inverters. Fix:
+  the pads are grown to 0.29 × 0.32 µm.
+- **Layout drawn at twice its size.** `box values` takes lambda but reports internal units. Fix: boxes
+  are set in microns.
