@@ -6,7 +6,7 @@ RTL := rtl/catcal_ctrl.sv rtl/catcal_ctrl_cosim.sv
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout sim test pytest centroid signoff pending logic noise-contributors crossings clean
+.PHONY: all layout sim test pytest centroid signoff pending logic noise-contributors crossings layout-png clean
 
 all: $(COSIM)
 
@@ -25,6 +25,12 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1
 	test -f $@ || { tail -n 20 build/layout/$*.log; exit 1; }
+
+# pictures of the drawn blocks for the datasheet, committed
+layout-png: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
+
+doc/%.png: build/layout/%.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
 sim: all
 	signoff sim signoff/catcal_ota.toml system --corner tt --samples 0

@@ -53,17 +53,21 @@ set unit(tail)         {nfet_01v8 8 0.5}
 set unit(shift)        {nfet_01v8 8 0.5}
 
 # bands from top to bottom, groups left to right
-set pmos_bands {{mirror_left mirror_right}}
-set nmos_bands {{pair tail} {mirror_nmos shift}}
+set pmos_bands {{mirror_right mirror_left}}
+set nmos_bands {{mirror_nmos shift} {tail pair}}
 
 # channel lines from left to right. tracks follow the same order, which keeps tl away from tr and
 # gl away from gr, because their coupling acts differentially on the mirror poles
-set nets {inp inn tl gl vss tail vbn nd out vdd gr tr}
+set nets {nd vss tl gl vdd gr tail tr inn inp vbn out}
 set ports {vdd vss inp inn out vbn tl tr}
 
-set track_pitch 0.6
+set track_pitch 0.8
+
+# gate tracks stay packed, because at 0.8 um the far edge of the pair's diffusion lies more than
+# 15 um from the substrate ring (LU.2)
+set gate_pitch 0.6
 set line_pitch 1.0
-set group_gap 1.5
+set group_gap 2.5
 set ring_margin 0.8
 set ring_width 0.5
 
@@ -105,9 +109,21 @@ proc line_x {net} {
 # metal2 from x_from to the net's channel line, joined by via2
 proc track_to_line {net x_from y} {
     set x_line [line_x $net]
+    reach_line $net $y
     set x_end [expr {$x_from < $x_line ? $x_line + 0.19 : $x_line - 0.19}]
     paint_box metal2 $x_from [expr {$y - 0.16}] $x_end [expr {$y + 0.16}]
     via2_at $x_line $y
+}
+
+# each channel line runs only between its highest and lowest joint
+proc reach_line {net y} {
+    global line_reach
+    if {[dict exists $line_reach $net]} {
+        lassign [dict get $line_reach $net] low high
+        dict set line_reach $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set line_reach $net [list $y $y]
+    }
 }
 
 proc by_line {a b} {
@@ -151,7 +167,7 @@ proc group_width {group} {
 # its net's metal3 line in the channel. returns {left bottom right top}
 
 proc draw_band {groups row_index x_left y_top} {
-    global placement terminals unit track_pitch group_gap
+    global placement terminals unit track_pitch gate_pitch group_gap group_span gate_track drain_track
 
     set above {}
     set below {}
@@ -179,10 +195,10 @@ proc draw_band {groups row_index x_left y_top} {
     set first_gate [expr {$y_device - $half_width - 0.5 - 0.8}]
     set index 0
     foreach net $below {
-        dict set track_y below $net [expr {$first_gate - $index * $track_pitch}]
+        dict set track_y below $net [expr {$first_gate - $index * $gate_pitch}]
         incr index
     }
-    set y_bottom [expr {$first_gate - ([llength $below] - 1) * $track_pitch - 0.2}]
+    set y_bottom [expr {$first_gate - ([llength $below] - 1) * $gate_pitch - 0.2}]
 
     # units and their straps
     set x $x_left
@@ -190,33 +206,82 @@ proc draw_band {groups row_index x_left y_top} {
         set cell [unit_cell $group]
         set pitch [group_pitch $group]
         set offset [expr {[lindex $unit($group) 2] / 2.0 + 0.145}]
+
+        # gate straps stop at the gate contact, which keeps them off the channel and away from the drain
+        set y_contact [expr {$y_device - [lindex $unit($group) 1] / 2.0 - 0.12}]
+        set symbols [lindex $placement($group) $row_index]
         set slot 0
-        foreach symbol [lindex $placement($group) $row_index] {
+        foreach symbol $symbols {
             lassign [dict get $terminals($group) $symbol] gate drain source
             set x_slot [expr {$x + ($slot + 0.5) * $pitch}]
             box values [um $x_slot] [um $y_device] [um $x_slot] [um $y_device]
             getcell $cell child 0 0
 
-            foreach {net x_strap} [list $source [expr {$x_slot - $offset}] $drain [expr {$x_slot + $offset}]] {
+            set side [drain_side $symbols $slot]
+            set x_source [expr {$x_slot - $side * $offset}]
+            set x_drain [expr {$x_slot + $side * $offset}]
+            foreach {net x_strap} [list $source $x_source $drain $x_drain] {
                 set y_track [dict get $track_y above $net]
+                first_joint track_start above $net $x_strap
                 paint_box metal1 [expr {$x_strap - 0.115}] $y_device [expr {$x_strap + 0.115}] $y_track
                 via1_at $x_strap $y_track
             }
             set y_track [dict get $track_y below $gate]
-            paint_box metal1 [expr {$x_slot - 0.115}] $y_track [expr {$x_slot + 0.115}] $y_device
+            first_joint track_start below $gate $x_slot
+            paint_box metal1 [expr {$x_slot - 0.115}] $y_track [expr {$x_slot + 0.115}] $y_contact
             via1_at $x_slot $y_track
             incr slot
         }
+        set group_span($group) [list $x [expr {$x + [group_width $group]}]]
         set x [expr {$x + [group_width $group] + $group_gap}]
     }
     set x_right [expr {$x - $group_gap}]
 
+    # tracks start at their net's first joint in the band
     foreach side {above below} {
         dict for {net y} [dict get $track_y $side] {
-            track_to_line $net [expr {$x_left - 0.3}] $y
+            track_to_line $net [expr {[dict get $track_start $side $net] - 0.16}] $y
+            set joint [list $y [expr {[dict get $track_start $side $net] - 0.16}]]
+            foreach group $groups {
+                if {$side eq "below"} {
+                    set gate_track($group,$net) $joint
+                } else {
+                    set drain_track($group,$net) $joint
+                }
+            }
         }
     }
     return [list [expr {$x_left - 0.3}] $y_bottom $x_right $y_top]
+}
+
+# a drain faces a neighbour of its own symbol, so that like drains sit side by side and sources
+# face each other between unlike units. otherwise it faces the nearer end of the row, which keeps
+# both orientations equal in number on a symmetric placement. returns 1 for right, -1 for left
+proc drain_side {symbols slot} {
+    set symbol [lindex $symbols $slot]
+    if {$slot + 1 < [llength $symbols] && [lindex $symbols [expr {$slot + 1}]] eq $symbol} {
+        return 1
+    }
+    if {$slot > 0 && [lindex $symbols [expr {$slot - 1}]] eq $symbol} {
+        return -1
+    }
+    return [expr {2 * $slot + 1 < [llength $symbols] ? -1 : 1}]
+}
+
+proc first_joint {name side net x} {
+    upvar $name starts
+    if {![info exists starts] || ![dict exists $starts $side $net] || $x < [dict get $starts $side $net]} {
+        dict set starts $side $net $x
+    }
+}
+
+proc band_width {groups} {
+    global group_gap
+    set width [expr {-$group_gap}]
+    foreach group $groups {
+        set width [expr {$width + [group_width $group] + $group_gap}]
+    }
+    return $width
 }
 
 proc band_rows {groups} {
@@ -262,15 +327,13 @@ foreach file [glob -nocomplain cc_ota*.mag cc_ota.gds] {
 }
 drc off
 load cc_ota -silent
+set line_reach {}
 
-# the channel sits right of the widest band
+# the channel sits right of the widest band, and every band ends at the same right edge, which
+# keeps the tracks of narrow bands short
 set widest 0.0
 foreach band [concat $pmos_bands $nmos_bands] {
-    set width [expr {-$group_gap}]
-    foreach group $band {
-        set width [expr {$width + [group_width $group] + $group_gap}]
-    }
-    set widest [expr {max($widest, $width)}]
+    set widest [expr {max($widest, [band_width $band])}]
 }
 set x_left 0.0
 set channel_x [expr {$x_left + $widest + $ring_margin + $ring_width + 2.0}]
@@ -280,7 +343,7 @@ set y_cursor 0.0
 set extent {}
 foreach band $pmos_bands {
     for {set row 0} {$row < [band_rows $band]} {incr row} {
-        lassign [draw_band $band $row $x_left $y_cursor] left bottom right top
+        lassign [draw_band $band $row [expr {$x_left + $widest - [band_width $band]}] $y_cursor] left bottom right top
         lappend extent $left $bottom $right $top
         set y_cursor [expr {$bottom - 1.0}]
     }
@@ -306,7 +369,7 @@ set y_cursor [expr {$ring_y1 - $ring_width - 0.3 - 1.5 - $ring_width - $ring_mar
 set extent {}
 foreach band $nmos_bands {
     for {set row 0} {$row < [band_rows $band]} {incr row} {
-        lassign [draw_band $band $row $x_left $y_cursor] left bottom right top
+        lassign [draw_band $band $row [expr {$x_left + $widest - [band_width $band]}] $y_cursor] left bottom right top
         lappend extent $left $bottom $right $top
         set y_cursor [expr {$bottom - 1.0}]
     }
@@ -324,8 +387,52 @@ set y_vss [expr {$ring_y1 - $ring_width / 2.0}]
 via1_at [expr {$ring_x2 + $ring_width / 2.0}] $y_vss
 track_to_line vss [expr {$ring_x2 + $ring_width / 2.0}] $y_vss
 
-# level-shift resistors below the ring and under the channel. the near end goes straight to its
-# line, the far end returns over the resistor body
+# mim capacitors, each over the pmos group whose gates are its bottom plate. the plates join that
+# group's own tracks, the bottom plate through a via2 under its strip, so no plate needs a lane of
+# its own to the channel
+set cap_cell cc_ota_cap_mim_m3_1_w14_l14
+load $cap_cell -silent
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 14 l 14}]
+load cc_ota
+
+# the generator's cell spans 7.93 um by 7.2 um about its origin. turned by 180 degrees, its bottom
+# plate strip lies 7.43 to 7.91 um left of the origin and its top plate reaches 7.5 um to the right
+set strip_inner 7.43
+set strip_outer 7.91
+set y_cap [expr {$y_top - 9.0}]
+set strip_x {}
+foreach {top bottom} {tl gl tr gr} {
+    set cap_group ""
+    foreach group [concat {*}$pmos_bands] {
+        if {$bottom in [lmap {symbol pins} $terminals($group) {lindex $pins 0}]} {
+            set cap_group $group
+        }
+    }
+    lassign $group_span($cap_group) x1 x2
+    set x_cap [expr {($x1 + $x2) / 2.0}]
+    box values [um $x_cap] [um $y_cap] [um $x_cap] [um $y_cap]
+    getcell $cap_cell 180 child 0 0
+
+    # top plate, out at the height of its drain track and down onto it just right of the capacitor
+    lassign $drain_track($cap_group,$top) y_track x_start
+    set x_drop [expr {$x_cap + 9.6}]
+    paint_box metal4 [expr {$x_cap + 7.0}] [expr {$y_track - 0.25}] [expr {$x_drop + 0.2}] [expr {$y_track + 0.25}]
+    paint_box metal3 [expr {$x_drop - 0.25}] [expr {$y_track - 0.25}] [expr {$x_drop + 0.25}] [expr {$y_track + 0.25}]
+    via3_at $x_drop $y_track
+    via2_at $x_drop $y_track
+    paint_box metal2 [expr {$x_drop - 0.19}] [expr {$y_track - 0.16}] [expr {$x_start + 0.32}] [expr {$y_track + 0.16}]
+
+    # bottom plate
+    set x_strip [expr {$x_cap - ($strip_inner + $strip_outer) / 2.0}]
+    lassign $gate_track($cap_group,$bottom) y_track x_start
+    paint_box metal2 [expr {$x_strip - 0.19}] [expr {$y_track - 0.16}] [expr {$x_start + 0.32}] [expr {$y_track + 0.16}]
+    via2_at $x_strip $y_track
+    dict set strip_x $bottom $x_strip
+}
+
+# level-shift resistors above the nwell. the near end goes straight to its line, and the far end
+# climbs to metal4 and drops onto its capacitor's strip. the farthest strip takes the inner riser and
+# the highest lane, so that no two joins cross
 set resistor_cell cc_ota_res_high_po_0p35_l67
 load $resistor_cell -silent
 sky130::sky130_fd_pr__res_high_po_0p35_draw \
@@ -335,7 +442,9 @@ load cc_ota
 # the generator's cell reaches 35.6 um either side of its origin, with its contacts centred at 34.5 um
 set resistor_reach 35.6
 set contact_offset 34.5
-set y_resistor [expr {$ring_y1 - $ring_width - 2.0}]
+set joins [llength [dict keys $strip_x]]
+set by_reach [lmap pair [lsort -real -decreasing -index 1 [lmap {net x} $strip_x {list $net $x}]] {lindex $pair 0}]
+set y_resistor [expr {$y_top + 0.5 + $joins * 1.0}]
 set x_resistor [expr {$ring_x1 - $ring_width + $resistor_reach}]
 foreach {near far} {tl gl tr gr} {
     box values [um $x_resistor] [um $y_resistor] [um $x_resistor] [um $y_resistor]
@@ -347,42 +456,25 @@ foreach {near far} {tl gl tr gr} {
     via1_at $x_near $y_resistor
     track_to_line $near $x_near $y_resistor
     via1_at $x_far $y_resistor
-    paint_box metal2 [expr {$x_far - 0.16}] [expr {$y_resistor - 0.16}] [expr {$x_far + 0.16}] [expr {$y_resistor + 1.16}]
-    track_to_line $far $x_far [expr {$y_resistor + 1.0}]
-    set y_resistor [expr {$y_resistor - 3.0}]
-}
-set y_bottom [expr {$y_resistor + 3.0 - 1.0}]
 
-# mim capacitors over the devices, one above the other. the top plate leaves to the right in metal4,
-# the bottom plate through its left strip and a lane above
-set cap_cell cc_ota_cap_mim_m3_1_w14_l14
-load $cap_cell -silent
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 14 l 14}]
-load cc_ota
-
-# the generator's cell spans 7.93 um by 7.2 um about its origin. turned by 180 degrees, its bottom
-# plate strip lies 7.43 to 7.91 um left of the origin and its top plate reaches 7.5 um to the right
-set cap_half_height 7.2
-set strip_inner 7.43
-set strip_outer 7.91
-set x_cap [expr {$x_left + 8.5}]
-set y_cap [expr {$y_top - 9.0}]
-foreach {top bottom} {tl gl tr gr} {
-    box values [um $x_cap] [um $y_cap] [um $x_cap] [um $y_cap]
-    getcell $cap_cell 180 child 0 0
-    paint_box metal4 [expr {$x_cap + 7.0}] [expr {$y_cap - 0.25}] [expr {[line_x $top] + 0.2}] [expr {$y_cap + 0.25}]
-    via3_at [line_x $top] $y_cap
-    set y_lane [expr {$y_cap + $cap_half_height + 0.7}]
-    paint_box metal4 [expr {$x_cap - $strip_outer}] [expr {$y_cap + 6.0}] [expr {$x_cap - $strip_inner}] [expr {$y_lane + 0.25}]
-    paint_box metal4 [expr {$x_cap - $strip_outer}] [expr {$y_lane - 0.25}] [expr {[line_x $bottom] + 0.2}] [expr {$y_lane + 0.25}]
-    via3_at [line_x $bottom] $y_lane
-    set y_cap [expr {$y_cap - 2 * $cap_half_height - 2.0}]
+    set rank [lsearch -exact $by_reach $far]
+    set x_join [expr {$x_far - 1.5 * $rank}]
+    set y_join [expr {$y_top + 0.7 + 1.0 * ($joins - 1 - $rank)}]
+    set x_strip [dict get $strip_x $far]
+    paint_box metal2 [expr {$x_far + 0.16}] [expr {$y_resistor - 0.16}] [expr {$x_join - 0.19}] [expr {$y_resistor + 0.16}]
+    paint_box metal3 [expr {$x_join - 0.25}] [expr {$y_resistor - 0.25}] [expr {$x_join + 0.25}] [expr {$y_resistor + 0.25}]
+    via2_at $x_join $y_resistor
+    via3_at $x_join $y_resistor
+    paint_box metal4 [expr {$x_join - 0.25}] [expr {$y_join - 0.25}] [expr {$x_join + 0.25}] [expr {$y_resistor + 0.2}]
+    paint_box metal4 [expr {$x_join - 0.25}] [expr {$y_join - 0.25}] [expr {$x_strip + 0.24}] [expr {$y_join + 0.25}]
+    paint_box metal4 [expr {$x_strip - 0.24}] [expr {$y_cap + 6.0}] [expr {$x_strip + 0.24}] [expr {$y_join + 0.25}]
+    set y_resistor [expr {$y_resistor + 3.0}]
 }
 
 # channel lines, with the ports and the probed inner nets labelled on them
 foreach net $nets {
-    set x [line_x $net]
-    paint_box metal3 [expr {$x - 0.25}] $y_bottom [expr {$x + 0.25}] $y_top
+    lassign [dict get $line_reach $net] low high
+    paint_box metal3 [expr {[line_x $net] - 0.25}] [expr {$low - 0.25}] [expr {[line_x $net] + 0.25}] [expr {$high + 0.25}]
 }
 set labelled $ports
 foreach net $nets {
@@ -392,7 +484,8 @@ foreach net $nets {
 }
 foreach net $labelled {
     set x [line_x $net]
-    box values [um [expr {$x - 0.25}]] [um [expr {$y_top - 0.5}]] [um [expr {$x + 0.25}]] [um $y_top]
+    set y_end [expr {[lindex [dict get $line_reach $net] 1] + 0.25}]
+    box values [um [expr {$x - 0.25}]] [um [expr {$y_end - 0.5}]] [um [expr {$x + 0.25}]] [um $y_end]
     label $net n metal3
     set index [lsearch -exact $ports $net]
     if {$index >= 0} {
