@@ -90,9 +90,11 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
        5.7 MHz), start-up over a 1 µs ramp, recovery from the rails in the track cycle, headroom at
        five corners, offset drift, noise and power held.
      - minor
-     - None yet. Lengthening the shift resistors to l = 75 µm holds 0.75 V there and is taken when
-       the crossings are closed.
-     - ``crossings`` in ``signoff/pending``; ``pair_headroom``
+     - None needed. At that crossing (ss_cold_lowrc) the pair keeps 167 mV of margin and the loop
+       56.4° of phase margin against 55°, with both blocks extracted. Longer shift resistors
+       (l = 75 µm) raised tl to 0.75 V in a trial and moved no other figure by more than 0.3, so
+       they were not taken.
+     - ``make crossings`` (doc/crossings.md); ``pair_headroom``
    * - D1
      - Every deck included the kit's standard-cell SPICE by an absolute path, so no bench ran on a
        machine whose kit lies under another ``PDK_ROOT``.

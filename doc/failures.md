@@ -48,7 +48,6 @@ first cut.
   depended on the held q. Fix: two equal inverters ahead of each NAND input.
 - **Comparator offset σ of 3.8 mV with a w = 4 or w = 8 pair**, too close to the 5 mV budget. Fix:
   pair w = 12, l = 0.5, latch devices at l = 0.5. σ is now 3.0 mV over 10 seeds at tt.
-
 - **Comparator idle current over 100 nA at ff and 85 °C** (111.6 nA at 1.71 V and 144.4 nA at 1.89 V
   with high passives, `make crossings`). Four off pfet_01v8 at l = 0.15 in the output buffers and the
   NAND latch leaked about 32 nA each. Fix: the PMOS of the buffers and the latch are pfet_01v8_hvt, as
@@ -84,3 +83,15 @@ Runs here are `signoff run signoff/cc_ota.toml`, `signoff run signoff/cc_trimdac
   the pads are grown to 0.29 × 0.32 µm.
 - **Layout drawn at twice its size.** `box values` takes lambda but reports internal units. Fix: boxes
   are set in microns.
+- **Phase margin 54.0° at ss_cold into 1.6 pF on the first drawn cc_ota** (63.5° on the schematic).
+  Wiring put about 90 fF on each of tl, tr, gl and gr and 63 fF on nd, with 17 fF from nd to out.
+  Deleting those capacitors from the extracted netlist gave back 61.8°. Fix: tracks and channel lines
+  that stop at their last joint, bands right-justified against the channel, gate straps that stop at
+  the contact, like drains facing each other, and the MIM capacitors over the PMOS group whose gates
+  they bypass. Wiring is now 55 to 59 fF on those nets and 25 fF on nd, and the margin is 58.2° at
+  ss_cold (ac testbench, extracted). Each finger still has its own diffusion, so the drain junctions
+  on tl and tr are twice the schematic's. That is the next step if more margin is needed.
+- **Latch-up spacing (LU.2) in cc_ota** once the pair band sat at the bottom with 1.0 µm track pitch.
+  Fix: drain and source tracks at 0.8 µm, gate tracks at 0.6 µm.
+- **met3.6, capm.11 and met3.3d** at the resistor joins and the top-plate drops next to the MIM
+  capacitors. Fix: 0.5 µm metal3 pads and a 2.5 µm gap between groups.
