@@ -338,24 +338,27 @@ foreach band [concat $pmos_bands $nmos_bands] {
 set x_left 0.0
 set channel_x [expr {$x_left + $widest + $ring_margin + $ring_width + 2.0}]
 
-# pmos bands in one nwell with an ntap ring
-set y_cursor 0.0
-set extent {}
-foreach band $pmos_bands {
-    for {set row 0} {$row < [band_rows $band]} {incr row} {
-        lassign [draw_band $band $row [expr {$x_left + $widest - [band_width $band]}] $y_cursor] left bottom right top
-        lappend extent $left $bottom $right $top
-        set y_cursor [expr {$bottom - 1.0}]
+# rows of bands from y_start down, right-justified at the widest band; gives the ring's inner box
+proc draw_bands {bands y_start} {
+    global x_left widest ring_margin
+    set y_cursor $y_start
+    set extent {}
+    foreach band $bands {
+        for {set row 0} {$row < [band_rows $band]} {incr row} {
+            lassign [draw_band $band $row [expr {$x_left + $widest - [band_width $band]}] $y_cursor] left bottom right top
+            lappend extent $left $bottom $right $top
+            set y_cursor [expr {$bottom - 1.0}]
+        }
     }
+    return [list \
+        [expr {[tcl::mathfunc::min {*}[lmap {a b c d} $extent {set a}]] - $ring_margin}] \
+        [expr {[tcl::mathfunc::min {*}[lmap {a b c d} $extent {set b}]] - $ring_margin}] \
+        [expr {[tcl::mathfunc::max {*}[lmap {a b c d} $extent {set c}]] + $ring_margin}] \
+        [expr {[tcl::mathfunc::max {*}[lmap {a b c d} $extent {set d}]] + $ring_margin}]]
 }
-set pmos_left [tcl::mathfunc::min {*}[lmap {a b c d} $extent {set a}]]
-set pmos_bottom [tcl::mathfunc::min {*}[lmap {a b c d} $extent {set b}]]
-set pmos_right [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set c}]]
-set pmos_top [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set d}]]
-set ring_x1 [expr {$pmos_left - $ring_margin}]
-set ring_y1 [expr {$pmos_bottom - $ring_margin}]
-set ring_x2 [expr {$pmos_right + $ring_margin}]
-set ring_y2 [expr {$pmos_top + $ring_margin}]
+
+# pmos bands in one nwell with an ntap ring
+lassign [draw_bands $pmos_bands 0.0] ring_x1 ring_y1 ring_x2 ring_y2
 tap_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
 paint_box nwell [expr {$ring_x1 - $ring_width - 0.3}] [expr {$ring_y1 - $ring_width - 0.3}] \
     [expr {$ring_x2 + $ring_width + 0.3}] [expr {$ring_y2 + $ring_width + 0.3}]
@@ -365,23 +368,8 @@ track_to_line vdd [expr {$ring_x2 + $ring_width / 2.0}] $y_vdd
 set y_top [expr {$ring_y2 + $ring_width + 0.3}]
 
 # nmos bands with a substrate ring
-set y_cursor [expr {$ring_y1 - $ring_width - 0.3 - 1.5 - $ring_width - $ring_margin}]
-set extent {}
-foreach band $nmos_bands {
-    for {set row 0} {$row < [band_rows $band]} {incr row} {
-        lassign [draw_band $band $row [expr {$x_left + $widest - [band_width $band]}] $y_cursor] left bottom right top
-        lappend extent $left $bottom $right $top
-        set y_cursor [expr {$bottom - 1.0}]
-    }
-}
-set nmos_left [tcl::mathfunc::min {*}[lmap {a b c d} $extent {set a}]]
-set nmos_bottom [tcl::mathfunc::min {*}[lmap {a b c d} $extent {set b}]]
-set nmos_right [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set c}]]
-set nmos_top [tcl::mathfunc::max {*}[lmap {a b c d} $extent {set d}]]
-set ring_x1 [expr {$nmos_left - $ring_margin}]
-set ring_y1 [expr {$nmos_bottom - $ring_margin}]
-set ring_x2 [expr {$nmos_right + $ring_margin}]
-set ring_y2 [expr {$nmos_top + $ring_margin}]
+lassign [draw_bands $nmos_bands [expr {$ring_y1 - $ring_width - 0.3 - 1.5 - $ring_width - $ring_margin}]] \
+    ring_x1 ring_y1 ring_x2 ring_y2
 tap_ring psubdiff psubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
 set y_vss [expr {$ring_y1 - $ring_width / 2.0}]
 via1_at [expr {$ring_x2 + $ring_width / 2.0}] $y_vss
