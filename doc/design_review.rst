@@ -113,9 +113,12 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
      - ``tail_headroom`` is 28.4 mV at ss_cold against the project's 50 mV, with three recorded
        attempts and an analysis of the tail's Vdsat floor at −40 °C.
      - minor
-     - The row carries its three attempts in ``out_of_reach`` and stays pending. The row guards THD
-       at the 0.65 V crest, which holds on the extracted core.
-     - ``thd`` at ss_cold, extracted; ``tail_headroom`` printed as unmet
+     - The row's ``out_of_reach`` names three attempt records, doc/attempts/tail_headroom_1.md to
+       _3.md, and the row stays pending. The first landing typed the attempts into ``out_of_reach``
+       as text, which the sign-off run of ``.ci/run`` read as missing files and printed as an error.
+       The row guards THD at the 0.65 V crest, which holds on the extracted core.
+     - ``thd`` at ss_cold, extracted; ``tail_headroom`` printed as unmet and recorded as out of reach
+       (``signoff run --only spec`` on a configuration holding only the headroom testbench)
    * - D4
      - The noise and headroom decks read devices of cc_ota by name. Extraction renumbers them, so
        both rows would fail once cc_ota is drawn.

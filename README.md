@@ -51,55 +51,83 @@ Enable must wait 8 µs after the supply settles, because the DAC bias takes abou
 
 ## Results
 
-Every figure below is from the schematic of the first cut with estimated wire loads. The rows come
-from `make test` (`signoff run signoff/catcal_ota.toml`) on a fresh clone. The figures that no row
-judges yet (DC loop gain, LSB, and THD, UGB and phase margin, whose rows need the extracted core) come
-from `signoff sim signoff/catcal_ota.toml BENCH --corner CORNER` on the same circuit. Offsets are
-nominal except where seeds are named.
+cc_ota and cc_trimdac are drawn, and every testbench of signoff/catcal_ota.toml simulates them from
+their Magic extraction (capacitance only). cc_bias, cc_switches, cc_comparator and the standard cells
+stay schematic, with estimated wire loads. The figures below come from `make test` through `.ci/run`
+on a fresh clone, read from build/signoff/catcal_ota/spec/values.csv. The DC loop gain and the LSB,
+which no row judges, come from `signoff sim signoff/catcal_ota.toml ac` and `trim` at each corner on
+the same views. Offsets are nominal except where seeds are named. signoff's table marks every row of
+this configuration "on the schematic", because three blocks stay schematic. The drawn blocks are
+extracted in these runs, and the thd and ac testbenches fail when they are not (catcal/extracted.py).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| offset after trim (mV) | ≤ 1.0 | 0.293 | 0.317 | 0.108 | 0.010 | system |
-| offset after trim, worst of 10 seeds (mV) | ≤ 1.0 | 0.356 | 0.311 | 0.317 | 0.400 | system |
-| offset before trim (mV) | | 0.293 | 0.291 | 0.683 | 0.010 | system |
-| offset before trim, worst of 10 seeds (mV) | | 2.34 | 2.31 | 2.49 | 2.67 | system |
+| offset after trim (mV) | ≤ 1.0 | 0.290 | 0.217 | 0.056 | 0.095 | system |
+| offset after trim, worst of 10 seeds (mV) | ≤ 1.0 | 0.401 | 0.276 | 0.394 | 0.296 | system |
+| offset before trim, worst of 10 seeds (mV) | | 6.22 | 6.31 | 6.73 | 5.97 | system |
 | done after enable (µs) | ≤ 8 | 6.40 | 6.40 | 6.40 | 6.40 | system |
-| THD after calibration, 2.4 pF (dBc) | ≤ −60 | −79.0 | −79.0 | −77.8 | −80.7 | system |
-| THD, 2.4 pF (dBc), needs extraction | ≤ −60 | −79.0 | −81.8 | −76.4 | −80.7 | thd |
-| UGB, 2.4 pF (MHz), needs extraction | ≥ 25 | 47.3 | 51.8 | 42.1 | 53.4 | ac |
-| phase margin, 1.6 pF (°), needs extraction | ≥ 55 | 69.9 | 63.5 | 68.8 | 70.6 | ac |
-| DC loop gain (dB) | | 41.0 | 41.8 | 39.9 | 41.8 | ac |
-| noise, 1 kHz to 10 MHz (µVrms) | ≤ 100 | 57.3 | 53.6 | 64.3 | 51.3 | noise |
-| trim reach (mV) | ≥ 15 | 22.2 | 19.2 | 25.0 | 19.6 | trim |
-| LSB (mV) | | 0.714 | 0.618 | 0.806 | 0.630 | trim |
+| THD after calibration, 2.4 pF (dBc) | ≤ −60 | −78.5 | −80.8 | −75.5 | −78.8 | system |
+| THD, 2.4 pF (dBc) | ≤ −60 | −76.8 | −82.6 | −74.3 | −78.8 | thd |
+| UGB, 2.4 pF (MHz) | ≥ 25 | 41.3 | 44.7 | 39.2 | 43.7 | ac |
+| phase margin, 1.6 pF (°) | ≥ 55 | 63.3 | 58.2 | 63.0 | 58.6 | ac |
+| DC loop gain (dB) | | 40.7 | 41.5 | 39.5 | 41.6 | ac |
+| noise, 1 kHz to 10 MHz (µVrms) | ≤ 100 | 58.7 | 55.1 | 65.1 | 52.9 | noise |
+| trim reach (mV) | ≥ 15 | 22.2 | 19.5 | 25.3 | 19.3 | trim |
+| LSB (mV) | | 0.714 | 0.627 | 0.815 | 0.620 | trim |
 | supply power (mW) | ≤ 0.5 | 0.408 | | | | power |
-| pair Vds − Vdsat (mV) | ≥ 50 | 381 | 252 | 382 | 374 | headroom |
-| tail Vds − Vdsat (mV) | ≥ 50 | 74.4 | 28.4 | 72.5 | 70.2 | headroom |
+| pair Vds − Vdsat (mV) | ≥ 50 | 381 | 252 | 383 | 373 | headroom |
+| tail Vds − Vdsat (mV), out of reach | ≥ 50 | 74.5 | 28.7 | 72.8 | 70.1 | headroom |
 | Ron of S1 and S3 (Ω) | ≤ 2000 | 632 | 1330 | 918 | 418 | switch_ron |
-| comparator, 1 mV resolved (ns) | ≤ 10 | 1.09 | 1.11 | 1.40 | 0.83 | comparator |
-| comparator offset σ, 10 seeds (mV) | ≤ 5 | 3.04 | | | | comparator |
-| DAC carry 31→32, 10 seeds at tt (LSB) | ≤ 0.25 | 0.106 | | | | dac |
+| comparator, 1 mV resolved (ns) | ≤ 10 | 0.95 | 1.42 | 1.26 | 0.64 | comparator |
+| comparator idle current (nA) | ≤ 100 | 16.8 | 14.1 | 22.8 | 12.3 | comparator |
+| comparator offset σ, 10 seeds (mV) | ≤ 5 | 3.05 | 2.91 | | | comparator |
+| DAC carry 31→32, worst of 10 seeds at tt (LSB) | ≤ 0.25 | 0.031 | | | | dac |
 
-The THD, UGB and phase-margin rows of the specification are judged on the extracted core, which
-is not drawn yet. Their benches fail on schematics, so these rows stand in signoff/pending with the
-schematic figures above. The tail headroom row is missed at ss_cold and is pending too. The
-controller passes its own bench (`logic`: 0 failures over 396 searches from placed offsets and 134
-aborts) and the Icarus reset test (0 unknown outputs). The run of `make test` took 16 minutes on
-8 cores.
+The tail headroom row is missed at ss_cold. Three attempts and the analysis that puts it out of
+reach are recorded in doc/attempts/, and the row stays in signoff/pending, printed with its figure.
+THD at the 0.65 V crest, which the row guards, holds at ss_cold (−82.6 dBc). The controller passes
+its own testbench (`logic`: 0 failures) and the Icarus reset test (0 unknown outputs). The three
+planted faults are caught. The crossings of the corners are in doc/crossings.md, where every row
+is met except tail headroom (27.8 mV at ss devices with low resistors and capacitors at −40 °C).
+The phase margin there is 56.4°.
+
+The run of `.ci/run` took 21 minutes on 8 cores.
+
+## The drawn core
+
+layout/cc_ota.tcl and layout/cc_trimdac.tcl place the kit's device generators with Magic and wire
+them by hand. Each script keeps its placement as data at its top (a finger order, a unit map), and
+`make centroid` (catcal/centroid.py) reads it back and prints each pair's and each bit's centroid
+error in unit pitches.
+
+| Block | Matching | Area (µm²) | Own row, extracted |
+|---|---|---|---|
+| cc_ota | input pair ABBA over 16 fingers a side with a dummy at each end, each mirror interdigitated ABBA with dummies, the tail's 16 fingers beside the pair, tap rings, the MIM capacitors over the PMOS mirrors | 4396.9 | open-loop gain into 2 pF 41.2 to 43.0 dB (≥ 40) |
+| cc_trimdac | 64 unit stacks and the half unit in one array inside a ring of dummy units tied to vss, bit 5 on a checkerboard, the small bits at the centre | 24565 | full-scale current 18.3 to 19.0 µA (15.8 to 20.0) |
+
+Both blocks are DRC clean and LVS matched in signoff/cc_ota.toml and signoff/cc_trimdac.toml. The
+pair and mirror centroids coincide (0.000 pitch, against 0.1), and each DAC bit's centroid lies
+within 0.5 pitch of the array centre (bit 0 and the half unit at 0.5, the others at 0).
 
 ## Use
 
 ```
-make        # builds the controller's d_cosim library with Verilator (ngspice vlnggen)
-make sim    # runs the whole IP at tt and prints its figures
-make test   # pytest, then signoff run on every configuration in signoff/, then the pending list
+make                     # builds the controller's d_cosim library with Verilator (ngspice vlnggen)
+make layout              # draws cc_ota and cc_trimdac with Magic into build/layout/ (GDS and .mag)
+make sim                 # runs the whole IP at tt and prints its figures
+make centroid            # reads the placement of the drawn cells and prints each centroid error
+make test                # pytest, the centroid check, signoff run on every configuration, the pending list
+make crossings           # each block's shortest testbench at three crossings, writes doc/crossings.md (7 min, not in CI)
+make noise-contributors  # the largest noise sources at ss_hot, named on the schematic
+make layout-png          # doc/cc_ota.png and doc/cc_trimdac.png from the drawn GDS, through KLayout
 ```
 
 `signoff` is a tool this project needs: it runs the benches at the corners and holds each figure to
 the specification's locked limits. Its last line decides. Only SIGNOFF PASS is signed off, and
 SIGNOFF OPEN means that everything that failed is in signoff/pending, the list of what is not met or
-not built yet. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with
-NumPy and pytest, and the sky130A PDK under $PDK_ROOT.
+not built yet. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic (which draws the core
+and extracts it for signoff), KLayout for the pictures, Python 3 with NumPy and pytest, and the sky130A
+PDK under $PDK_ROOT.
 
 ## Layout of the project
 
@@ -107,8 +135,11 @@ NumPy and pytest, and the sky130A PDK under $PDK_ROOT.
 |---|---|
 | spice/ | one subcircuit a file, and catcal_ota.spice |
 | rtl/, tb/ | catcal_ctrl.sv, its d_cosim wrapper, its bench and reset test |
-| benches/ | ngspice testbenches, one a bench |
-| catcal/ | Python: harmonics.py (THD), offset.py (offset readout), extracted.py |
-| tests/ | pytest, with cases/ |
-| signoff/ | catcal_ota.toml, the locked limits, pending |
-| doc/ | design_review.rst, failures.md |
+| benches/ | ngspice testbenches, one a bench, and noise_contributors.sp (schematic only) |
+| layout/ | cc_ota.tcl and cc_trimdac.tcl (Magic Tcl, placement kept as data), snapshot.py (pictures) |
+| catcal/ | Python: harmonics.py (THD), offset.py (offset readout), extracted.py (tells an extraction from a schematic), centroid.py (placement check) |
+| crossings/ | crossings.toml (the crossings added to the sign-off corners) and report.py, the generator of doc/crossings.md |
+| design/ | schematic.toml, the configuration of design runs on schematics (noise contributors) |
+| tests/ | pytest, with cases/ and faults/ (the planted faults, deliberate test bugs applied to a copy) |
+| signoff/ | catcal_ota.toml, cc_ota.toml, cc_trimdac.toml, the locked limits, pending |
+| doc/ | design_review.rst, failures.md, attempts/ (records of attempts at a missed row), crossings.md (generated), cc_ota.png and cc_trimdac.png |
