@@ -6,7 +6,7 @@ RTL := rtl/catcal_ctrl.sv rtl/catcal_ctrl_cosim.sv
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout sim test pytest centroid signoff pending logic noise-contributors crossings layout-png clean
+.PHONY: all layout sim test pytest centroid signoff pending logic flow noise-contributors crossings layout-png clean
 
 all: $(COSIM)
 
@@ -37,6 +37,10 @@ sim: all
 
 logic:
 	bash tb/logic.sh
+
+# catcal_ctrl through the stock OpenROAD flow at the slow and fast corners, into build/flow/
+flow:
+	bash flow/run.sh
 
 # each block's shortest testbench at the crossings, by hand and outside CI
 crossings: all layout

@@ -17,8 +17,11 @@ def resolve(path):
     return path
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path, ordered=True):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    ordered=False reads a table whose first column repeats, such as a nested dc sweep.
+    """
     path = resolve(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such waveform file")
@@ -47,7 +50,7 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveformError(f"{path}: non-finite sample")
-    if np.any(np.diff(data[:, 0]) < 0):
+    if ordered and np.any(np.diff(data[:, 0]) < 0):
         raise WaveformError(f"{path}: time runs backwards")
     return {name: data[:, index] for index, name in enumerate(names)}
 

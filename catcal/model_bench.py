@@ -1,0 +1,187 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from catcal import model
+from catcal.harmonics import thd_dbc
+from catcal.waveform import WaveformError, column, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+# the controller runs from the chip's 10 MHz clock
+CLOCK_HZ = 10e6
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"^\s*error|cannot open|failed to load|could not find", re.M | re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def top_level(path):
+    """catcal_ota's own subcircuit, without the includes of its leaves, which signoff supplies."""
+    lines = [line for line in path.read_text().splitlines() if not line.lower().startswith(".include")]
+    return "\n".join(lines) + "\n"
+
+
+def local_copy(path, folder):
+    """A file that the deck includes, with $ROOT filled in as signoff does for its own decks."""
+    copy = folder / path.name
+    copy.write_text(path.read_text().replace("$ROOT", str(ROOT)))
+    return copy
+
+
+def deck(template, header, netlist, top, load):
+    folder = Path(top).parent
+    lines = template.read_text().splitlines()
+    text = [lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"']
+    if "{cload}" in template.read_text() and not re.search(r"^\.param\s+cload", template.read_text(), re.M):
+        text.append(f".param cload={load}")
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = words[1].strip('"')
+            if target.startswith("../spice/"):
+                continue
+            line = f'.include "{local_copy((template.parent / target).resolve(), folder)}"'
+        text.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(text) + "\n"
+
+
+def simulate(name, template, run_folder, load):
+    folder = run_folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    top = folder / "catcal_ota_top.spice"
+    top.write_text(top_level(ROOT / "spice" / "catcal_ota.spice"))
+    path = folder / f"{name}.sp"
+    path.write_text(deck(template, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), top, load))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or FAILURE.search(result.stdout + result.stderr):
+        raise BenchError(f"{name}: ngspice failed, see {folder / 'run.log'}")
+    printed = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                printed[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return folder, printed
+
+
+def need(printed, name, bench):
+    if name not in printed:
+        raise BenchError(f"{bench}: printed no {name}")
+    return printed[name]
+
+
+def transfer_parameters(run_folder, load):
+    folder, _ = simulate("transfer", BENCHES / "model" / "transfer.sp", run_folder, load)
+    table = read_wrdata(folder / "transfer.txt", ordered=False)
+    vid, vo, current = (column(table, name) for name in ("vid_v", "vo_v", "current_a"))
+    transfer = model.Transfer.fit(vid, vo, current)
+    misfit = np.max(np.abs(transfer.current(vid, vo) - current)) / np.max(np.abs(current))
+    print(f"transfer fit: {len(current)} points, largest misfit {100 * misfit:.3f} % of full current")
+
+    sweep = column(read_wrdata(folder / "slew.txt"), "current_a")
+    if len(sweep) != 3:
+        raise BenchError(f"slew sweep has {len(sweep)} points, not 3")
+    slew_current = min(abs(sweep[0]), abs(sweep[-1]))
+
+    gm = transfer.gm()
+    return transfer, gm, gm / transfer.output_conductance(), slew_current
+
+
+def code_parameters(run_folder, load):
+    _, printed = simulate("codes", BENCHES / "model" / "codes.sp", run_folder, load)
+    out = {code: need(printed, f"out{code}_v", "codes") for code in (0, 31, 32, 63)}
+    lsb = abs(out[0] - out[63]) / 63
+    carry = (abs(out[32] - out[31]) - lsb) / lsb
+    return lsb, carry
+
+
+def comparator_offset(run_folder, load):
+    _, printed = simulate("comparator", BENCHES / "comparator.sp", run_folder, load)
+    return 1e-3 * need(printed, "offset_mv", "comparator")
+
+
+def noise_parameters(run_folder, load):
+    folder, _ = simulate("noise", BENCHES / "model" / "noise_density.sp", run_folder, load)
+    spectrum = read_wrdata(folder / "density.txt")
+    frequency = spectrum[next(iter(spectrum))]
+    return model.fit_noise(frequency, column(spectrum, "inoise_spectrum"))
+
+
+def transistor_thd(run_folder, load):
+    folder, _ = simulate("thd", BENCHES / "thd.sp", run_folder, load)
+    waves = read_wrdata(folder / "thd.txt")
+    time = waves[next(iter(waves))]
+    return float(thd_dbc(time, column(waves, "v(out)"), model.SIGNAL_HZ, 10e-6, 2))
+
+
+def integrate_cycles(rtl=ROOT / "rtl" / "catcal_ctrl.sv"):
+    match = re.search(r"localparam\s+int\s+INTEGRATE_CYCLES\s*=\s*(\d+)\s*;", rtl.read_text())
+    if not match:
+        raise BenchError(f"{rtl}: no INTEGRATE_CYCLES")
+    return int(match.group(1))
+
+
+def main():
+    try:
+        run_folder = Path(environment("SIGNOFF_DIR"))
+        load = f"{model.LOAD_F * 1e12:g}p"
+        transfer, gm, a0, slew_current = transfer_parameters(run_folder, load)
+        lsb, carry = code_parameters(run_folder, load)
+        white, corner = noise_parameters(run_folder, load)
+        parameters = {
+            "a0": a0,
+            "gm_s": gm,
+            "slew_current_a": slew_current,
+            "lsb_v": lsb,
+            "carry_lsb": carry,
+            "comparator_offset_v": comparator_offset(run_folder, load),
+            "integrate_s": integrate_cycles() / CLOCK_HZ,
+            "noise_white_v2_hz": white,
+            "noise_corner_hz": corner,
+            "transfer": transfer.as_dict(),
+        }
+        path = run_folder / "parameters.json"
+        path.write_text(json.dumps(parameters, indent=1) + "\n")
+        arguments = [str(path)]
+        if os.environ.get("SIGNOFF_CORNER") == "tt":
+            arguments += ["--thd-transistor", f"{transistor_thd(run_folder, load):.4f}"]
+    except (BenchError, WaveformError, model.ParameterError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    for name in ("a0", "gm_s", "slew_current_a", "lsb_v", "carry_lsb", "comparator_offset_v", "integrate_s",
+                 "noise_white_v2_hz", "noise_corner_hz"):
+        print(f"parameter {name}: {parameters[name]:.6g}")
+    return model.main(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from catcal import model, model_bench
+
+
+def linear_transfer(gm=1e-3, conductance=1e-5, square=0.0):
+    vid = np.repeat(np.linspace(-6e-3, 6e-3, 7), 15)
+    vo = np.tile(np.linspace(0.55, 1.25, 15), 7)
+    x = vo - model.SIGNAL_VCM
+    return model.Transfer.fit(vid, vo, gm * vid - conductance * x - square * x**2)
+
+
+def test_gain_error_of_a0():
+    assert model.gain_error(99.0) == pytest.approx(0.01)
+
+
+def test_integration_gain_short_and_long():
+    # short against rout CL: Gm T / CL
+    assert model.integration_gain(1e6, 1e-3, 1e-12, 1e-7) == pytest.approx(100.0, rel=1e-3)
+    # long: the DC gain
+    assert model.integration_gain(50.0, 1e-3, 1e-12, 1e-3) == pytest.approx(50.0)
+
+
+def test_residual_adds_magnitudes():
+    # half an LSB, 5 mV over a gain of 100, and a carry of -0.1 LSB
+    assert model.residual_offset(1e-3, -5e-3, 100.0, -0.1) == pytest.approx(0.65e-3)
+
+
+def test_slew_rate():
+    assert model.slew_rate(80e-6, 2.4e-12) == pytest.approx(33.33e6, rel=1e-3)
+
+
+def test_integrated_noise_white_and_flicker():
+    white = 1e-16
+    assert model.integrated_noise(white, 0.0) == pytest.approx(math.sqrt(white * 9.999e6))
+    flicker = white * 1e4 * math.log(1e4)
+    assert model.integrated_noise(white, 1e4) == pytest.approx(math.sqrt(white * 9.999e6 + flicker))
+
+
+def test_noise_fit_recovers_floor_and_corner():
+    frequency = np.logspace(3, 7, 81)
+    density = np.sqrt(4e-16 * (1 + 5e4 / frequency))
+    white, corner = model.fit_noise(frequency, density)
+    assert white == pytest.approx(4e-16, rel=1e-6)
+    assert corner == pytest.approx(5e4, rel=1e-6)
+
+
+def test_noise_fit_refuses_a_falling_floor():
+    frequency = np.logspace(3, 7, 21)
+    with pytest.raises(model.ParameterError):
+        model.fit_noise(frequency, np.sqrt(1e-16 * (frequency / 1e3) ** -2))
+
+
+def test_dynamic_range_of_full_scale_sine():
+    # 0.5 Vpp is 176.8 mVrms
+    assert model.dynamic_range_db(1e-4) == pytest.approx(64.95, abs=0.01)
+
+
+def test_transfer_fit_recovers_gm_and_conductance():
+    transfer = linear_transfer()
+    assert transfer.gm() == pytest.approx(1e-3, rel=1e-6)
+    assert transfer.output_conductance() == pytest.approx(1e-5, rel=1e-6)
+
+
+def test_linear_buffer_has_no_distortion():
+    assert model.buffer_thd_dbc(linear_transfer(), 0.5)[0] < -120
+
+
+def test_second_order_conductance_gives_known_second_harmonic():
+    # gm (u - x) = g0 x + g2 x^2 gives HD2 = g2 A / (2 (gm + g0)) for a peak A, at low frequency
+    gm, g0, g2, peak = 1e-3, 1e-5, 1e-4, 0.25
+    expected = 20 * math.log10(g2 * peak / (2 * (gm + g0)))
+    thd = model.buffer_thd_dbc(linear_transfer(gm, g0, g2), 2 * peak)[0]
+    assert thd == pytest.approx(expected, abs=0.3)
+
+
+def test_distortion_rises_with_amplitude():
+    thd = model.buffer_thd_dbc(linear_transfer(square=1e-4), [0.2, 0.4])
+    assert thd[1] - thd[0] == pytest.approx(20 * math.log10(2), abs=0.3)
+
+
+def parameters(**changes):
+    values = {
+        "a0": 100.0, "gm_s": 8e-4, "slew_current_a": 7e-5, "lsb_v": 7e-4, "carry_lsb": 0.0,
+        "comparator_offset_v": 0.0, "integrate_s": 8e-7, "noise_white_v2_hz": 2.5e-16,
+        "noise_corner_hz": 1e5, "transfer": linear_transfer().as_dict(),
+    }
+    values.update(changes)
+    return values
+
+
+def test_figures_from_a_parameter_file(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameters()))
+    results = model.figures(model.read_parameters(path))
+    assert results["residual_mv"] == pytest.approx(0.35)
+    assert results["gain_error_pct"] == pytest.approx(100 / 101)
+    assert results["slew_v_per_us"] == pytest.approx(29.17, rel=1e-3)
+
+
+def test_main_prints_thd_error(tmp_path, capsys):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameters()))
+    assert model.main([str(path), "--thd-transistor", "-70"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["thd_error_db"]) == pytest.approx(abs(float(printed["thd_model_dbc"]) + 70))
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    assert model.main([str(tmp_path / "absent.json")]) == 1
+
+
+@pytest.mark.parametrize("text", [
+    "{ not json",
+    "[1, 2]",
+    json.dumps({key: value for key, value in parameters().items() if key != "lsb_v"}),
+    json.dumps(parameters(lsb_v="0.7m")),
+    json.dumps(parameters(a0=float("nan"))),
+    json.dumps(parameters(transfer={"coefficients": [[1.0]], "vid_scale": 1, "vo_centre": 0.9, "vo_scale": 1})),
+    json.dumps(parameters(transfer="table")),
+])
+def test_garbled_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    with pytest.raises(model.ParameterError):
+        model.read_parameters(path)
+
+
+def test_integrate_cycles_read_from_the_controller():
+    assert model_bench.integrate_cycles() == 8
+
+
+def test_integrate_cycles_missing_fails(tmp_path):
+    rtl = tmp_path / "catcal_ctrl.sv"
+    rtl.write_text("module catcal_ctrl; endmodule\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.integrate_cycles(rtl)
