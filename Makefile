@@ -6,7 +6,7 @@ RTL := rtl/catcal_ctrl.sv rtl/catcal_ctrl_cosim.sv
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout sim test pytest centroid signoff pending logic flow noise-contributors crossings layout-png clean
+.PHONY: all layout sim test pytest centroid signoff pending logic flow noise-contributors crossings layout-png yield datasheet-figures clean
 
 all: $(COSIM)
 
@@ -42,9 +42,20 @@ logic:
 flow:
 	bash flow/run.sh
 
+# spreads over 10 seeds at each corner and the model's calibration yield, into doc/yield.md; about 30 minutes
+yield: all layout
+	$(PYTHON) datasheet/yield_record.py
+
 # each block's shortest testbench at the crossings, by hand and outside CI
 crossings: all layout
 	$(PYTHON) crossings/report.py
+
+# the datasheet's figures and curves on the extracted core, by hand and outside CI
+# the plots take the model's curve and yield from the last make yield
+datasheet-figures: all layout
+	$(PYTHON) datasheet/figures.py
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) datasheet/plots.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -9,6 +9,7 @@ import numpy as np
 
 from catcal import model
 from catcal.harmonics import thd_dbc
+from catcal.runs import read_figures
 from catcal.waveform import WaveformError, column, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +25,6 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*error|cannot open|failed to load|could not find", re.M | re.I)
 
 
@@ -81,15 +81,7 @@ def simulate(name, template, run_folder, load):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or FAILURE.search(result.stdout + result.stderr):
         raise BenchError(f"{name}: ngspice failed, see {folder / 'run.log'}")
-    printed = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                printed[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return folder, printed
+    return folder, read_figures(folder / "run.log")
 
 
 def need(printed, name, bench):
@@ -170,9 +162,7 @@ def main():
         }
         path = run_folder / "parameters.json"
         path.write_text(json.dumps(parameters, indent=1) + "\n")
-        arguments = [str(path)]
-        if os.environ.get("SIGNOFF_CORNER") == "tt":
-            arguments += ["--thd-transistor", f"{transistor_thd(run_folder, load):.4f}"]
+        arguments = [str(path), "--thd-transistor", f"{transistor_thd(run_folder, load):.4f}"]
     except (BenchError, WaveformError, model.ParameterError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

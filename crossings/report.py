@@ -15,6 +15,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from catcal.runs import corner_lines, git_state, read_figures  # noqa: E402
 CONFIG = "crossings/crossings.toml"
 OUT = Path("build/crossings/runs")
 DOC = Path("doc/crossings.md")
@@ -34,7 +37,6 @@ BENCHES = [
     ("headroom", "cc_ota", []),
 ]
 
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 ECHO_FIGURE = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*) = ', re.MULTILINE)
 
 
@@ -75,18 +77,6 @@ def run_folder_key(name, corner):
     if match:
         cload = match.group(1)
     return cload, sample
-
-
-def read_figures(path):
-    figures = {}
-    if path.is_file():
-        for line in path.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line)
-            if match:
-                value = figure_number(match.group(2))
-                if value is not None:
-                    figures[match.group(1)] = value
-    return figures
 
 
 def simulate(bench, corner, flags):
@@ -258,31 +248,8 @@ def table_lines(jobs, config_benches, rows):
     return lines, failed_runs
 
 
-def corner_lines(corners):
-    lines = ["| Corner | Devices | Supply (V) | Temperature (°C) | Resistors and capacitors |",
-             "|---|---|---|---|---|"]
-    for name in COLUMNS:
-        corner = corners[name]
-        passives = "typical"
-        if "res" in corner:
-            passives = f"res {corner['res']}, cap {corner['cap']}"
-        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {passives} |")
-    return lines
-
-
-def git_state():
-    def git(*arguments):
-        result = subprocess.run(["git", "--no-optional-locks", *arguments], cwd=ROOT,
-                                capture_output=True, text=True)
-        return result.stdout
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    changed = git("status", "--porcelain", "--", "spice", "benches", "signoff", "crossings", "rtl")
-    files = [line[3:] for line in changed.splitlines()]
-    return commit, files
-
-
 def write_doc(jobs, corners, rows, config_benches, seconds, started, max_jobs):
-    commit, changed = git_state()
+    commit, changed = git_state(["spice", "benches", "signoff", "crossings", "rtl"])
     lines, failed_runs = table_lines(jobs, config_benches, rows)
 
     text = ["# Crossings", "",
@@ -292,7 +259,7 @@ def write_doc(jobs, corners, rows, config_benches, seconds, started, max_jobs):
             "also at tt, through `signoff sim` with the configuration crossings/crossings.toml, which adds the "
             "crossings to the corners of signoff/catcal_ota.toml. The crossings are run by hand, outside CI, "
             "and none of them is a sign-off corner.", "",
-            *corner_lines(corners), "",
+            *corner_lines(corners, COLUMNS), "",
             "## Results", "",
             "The drawn blocks (cc_ota and cc_trimdac) are simulated from their extraction and the others from "
             f"their schematics, as in CI. Every figure is from the run of {started} on "

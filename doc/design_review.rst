@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by working concrete cases through it by hand. A second
 reading of the plan and the specification added N1 to N4. The first cut changed the plan in one
 place, the level-shifted PMOS mirror of cc_ota, and that change was reviewed the same way with short
-runs (L1). The review of the first cut and of the plan for the drawn core added D1 to D7. Each finding below gives the failing case,
+runs (L1). The review of the first cut and of the plans for the drawn core and the model added D1 to D8. Each finding below gives the failing case,
 its severity, the fix taken and the test or run that covers it. A run named here is listed in the
 README with its result, or in ``signoff/pending`` while it is not met or not built.
 
@@ -146,5 +146,16 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
        planted in a drawn block's schematic changes nothing there.
      - serious
      - The circuit fault goes into an undrawn block (cc_switches), aimed at the short switch_ron
-       bench.
-     - the ``switch_narrow_nfet`` fault
+       bench. ``model_thd_agreement`` compares two views of one netlist, so no slip can move it, and
+       the model's residual after the search gets a project row of 1.0 mV at every corner, which a
+       slip in cc_bias crosses.
+     - the ``switch_narrow_nfet`` fault; the ``bias_two_diode_units`` fault against
+       ``model_residual`` (1.91 mV at ss_hot with the fault applied to a copy)
+   * - D8
+     - A model testbench without samples gets no mismatch, and a deck cannot seed itself, so a yield
+       or spread computed in CI would be zero or typed in.
+     - serious
+     - The model testbench takes nominal parameters only. ``make yield`` runs the comparator, dac
+       and system testbenches over 10 seeds at each corner, records the spreads in doc/yield.md,
+       and draws the model's yield from them.
+     - ``make yield``; doc/yield.md

@@ -139,3 +139,37 @@ def test_integrate_cycles_missing_fails(tmp_path):
     rtl.write_text("module catcal_ctrl; endmodule\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.integrate_cycles(rtl)
+
+
+def test_search_rounds_to_the_nearest_code():
+    lsb = 1e-3
+    residual = model.search_residual(np.array([5.3, 5.7, -5.3, 0.0]) * lsb, 0.0, 100.0, lsb)
+    assert residual / lsb == pytest.approx([0.3, -0.3, -0.3, 0.0], abs=1e-9)
+
+
+def test_search_sees_the_comparator_through_the_gain():
+    # 30 mV of comparator offset over a gain of 100 reads as 0.3 LSB more offset
+    lsb = 1e-3
+    residual = model.search_residual(5.3 * lsb, 30e-3, 100.0, lsb)
+    assert residual / lsb == pytest.approx(-0.7, abs=1e-9)
+
+
+def test_search_runs_out_of_range():
+    lsb = 1e-3
+    assert model.search_residual(40 * lsb, 0.0, 100.0, lsb) / lsb == pytest.approx(9.0)
+    assert model.search_residual(-40 * lsb, 0.0, 100.0, lsb) / lsb == pytest.approx(-8.0)
+
+
+def test_carry_error_widens_the_step_at_mid_scale():
+    # a step of 1.4 LSB from code 31 to 32 leaves up to 0.9 LSB on its lower side
+    lsb = 1e-3
+    residual = model.search_residual(np.array([0.2, -0.2]) * lsb, 0.0, 100.0, lsb, carry_lsb=0.4)
+    assert residual / lsb == pytest.approx([-0.2, 0.8], abs=1e-9)
+
+
+def test_calibration_yield_of_a_clean_search():
+    fraction, residual = model.calibration_yield(0.0, 3e-3, 0.0, 0.0, 0.0, 100.0, 0.7e-3, draws=2000)
+    assert fraction == 1.0
+    assert np.max(np.abs(residual)) <= 0.35e-3 + 1e-12
+    fraction, _ = model.calibration_yield(0.0, 3e-3, 0.0, 0.0, 0.0, 100.0, 2.5e-3, draws=2000)
+    assert 0.7 < fraction < 0.9

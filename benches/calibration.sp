@@ -1,0 +1,52 @@
+catcal_ota calibration: power-up and one search by the controller at a steady 0.9 v input, written for plots
+.include ../spice/catcal_ota.spice
+.include controller.spi
+
+* the dac's bias settles about 6 us after the supply ramp, so enable waits until then
+.param t_ramp=1u t_reset=2u t_enable=9.05u
+.options reltol=1e-4 vntol=1e-7
+
+* supplies, analog and digital
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vdig vdig 0 pwl(0 0 {t_ramp} {vdd})
+
+* reference current, 10 meg beside the source
+iref vdd iref_pin pwl(0 0 {t_ramp} 10u)
+rref vdd iref_pin 10meg
+
+* input and common mode through 1 kohm kit poly
+vsig sig 0 0.9
+xrin sig vin 0 sky130_fd_pr__res_high_po_1p41 l=3.14
+vvcm vcm_src 0 0.9
+xrcm vcm_src vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.14
+xccm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* device under test
+xdut vdd 0 vin vcm out iref_pin c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cmp catcal_ota
+cload out 0 {cload}
+
+* 10 mhz clock, reset and enable from the chip
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+2n} {vdd})
+ven cal_en 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
+xctrl vdig clk_src rst_n cal_en cmp c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk done catcal_ctrl_cells
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vcm) v(vdd) v(cal_en) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
+tran 2n 18u 0 5n
+
+meas tran t_enable when v(cal_en)=0.9 rise=1
+meas tran t_done when v(done)=0.9 rise=1 from=$&t_enable
+let done_us = (t_done - t_enable) * 1e6
+echo "done_us = $&done_us"
+
+meas tran supply find v(vdd) at=17u
+let code = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5)) / supply
+meas tran code_final find code at=17u
+echo "code_final = $&code_final"
+wrdata calibration.txt v(out) v(vcm) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(done) v(cal_en)
+.endc
+.end

@@ -1,0 +1,36 @@
+catcal_ota thd against amplitude: unity gain in normal mode, controller held in reset, amp vpp at 100 khz
+.include ../spice/catcal_ota.spice
+.include controller.spi
+
+.options reltol=1e-4 vntol=1e-7
+
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+iref vdd iref_pin 10u
+rref vdd iref_pin 10meg
+
+* tone and common mode through 1 kohm kit poly
+vsig sig 0 dc 0.9 sin(0.9 {amp/2} 100k)
+xrin sig vin 0 sky130_fd_pr__res_high_po_1p41 l=3.14
+vvcm vcm_src 0 0.9
+xrcm vcm_src vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.14
+xccm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+xdut vdd 0 vin vcm out iref_pin c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cmp catcal_ota
+cload out 0 {cload}
+
+* reset holds code 32 and normal mode
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+vrst rst_n 0 0
+ven cal_en 0 0
+xctrl vdig clk_src rst_n cal_en cmp c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk done catcal_ctrl_cells
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vin)
+tran 2n 30u 0 5n
+wrdata thd_amplitude.txt v(out) v(vin)
+.endc
+.end

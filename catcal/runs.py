@@ -1,0 +1,40 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path):
+    """Every 'name = number' line of a run's log; a missing log gives none."""
+    figures = {}
+    if path.is_file():
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+    return figures
+
+
+def corner_lines(corners, names):
+    lines = ["| Corner | Devices | Supply (V) | Temperature (°C) | Resistors and capacitors |",
+             "|---|---|---|---|---|"]
+    for name in names:
+        corner = corners[name]
+        passives = f"res {corner['res']}, cap {corner['cap']}" if "res" in corner else "typical"
+        lines.append(f"| {name} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {passives} |")
+    return lines
+
+
+def git_state(folders):
+    """The commit and the files under folders that differ from it."""
+    def git(*arguments):
+        return subprocess.run(["git", "--no-optional-locks", *arguments], cwd=ROOT,
+                              capture_output=True, text=True).stdout
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    changed = git("status", "--porcelain", "--", *folders)
+    return commit, [line[3:] for line in changed.splitlines()]

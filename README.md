@@ -55,8 +55,8 @@ cc_ota and cc_trimdac are drawn, and every testbench of signoff/catcal_ota.toml 
 their Magic extraction (capacitance only). cc_bias, cc_switches, cc_comparator and the standard cells
 stay schematic, with estimated wire loads. The figures below come from `make test` through `.ci/run`
 on a fresh clone, read from build/signoff/catcal_ota/spec/values.csv. The DC loop gain and the LSB,
-which no row judges, come from `signoff sim signoff/catcal_ota.toml ac` and `trim` at each corner on
-the same views. Offsets are nominal except where seeds are named. signoff's table marks every row of
+which no row judges, are read from the same run's ac and trim logs. The model's figures are its own
+(view: model), from parameters that its testbench simulates on the same views. Offsets are nominal except where seeds are named. signoff's table marks every row of
 this configuration "on the schematic", because three blocks stay schematic. The drawn blocks are
 extracted in these runs, and the thd and ac testbenches fail when they are not (catcal/extracted.py).
 
@@ -82,12 +82,20 @@ extracted in these runs, and the thd and ac testbenches fail when they are not (
 | comparator idle current (nA) | ≤ 100 | 16.8 | 14.1 | 22.8 | 12.3 | comparator |
 | comparator offset σ, 10 seeds (mV) | ≤ 5 | 3.05 | 2.91 | | | comparator |
 | DAC carry 31→32, worst of 10 seeds at tt (LSB) | ≤ 0.25 | 0.031 | | | | dac |
+| model THD against transistors (dB) | ≤ 3 | 0.64 | | | | model |
+| model residual after the search (mV) | ≤ 1.0 | 0.438 | 0.370 | 0.495 | 0.389 | model |
+| dynamic range, model (dB), stretch | ≥ 66 | 69.4 | 70.0 | 68.5 | 70.4 | model |
+| routing violations of catcal_ctrl | 0 | 0 | | | | flow |
+| setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 77.8 | | | | flow |
+| hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.171 | | | | flow |
 
 The tail headroom row is missed at ss_cold. Three attempts and the analysis that puts it out of
 reach are recorded in doc/attempts/, and the row stays in signoff/pending, printed with its figure.
 THD at the 0.65 V crest, which the row guards, holds at ss_cold (−82.6 dBc). The controller passes
-its own testbench (`logic`: 0 failures) and the Icarus reset test (0 unknown outputs). The three
-planted faults are caught. The crossings of the corners are in doc/crossings.md, where every row
+its own testbench (`logic`: 0 failures) and the Icarus reset test (0 unknown outputs). The four
+planted faults are caught. The model, the flow's slow and fast corners (the flow times both in one
+run, so its rows stand in the tt column) and the datasheet's figures are described in
+doc/datasheet.md, which names the run of each figure. The crossings of the corners are in doc/crossings.md, where every row
 is met except tail headroom (27.8 mV at ss devices with low resistors and capacitors at −40 °C).
 The phase margin there is 56.4°.
 
@@ -120,13 +128,17 @@ make test                # pytest, the centroid check, signoff run on every conf
 make crossings           # each block's shortest testbench at three crossings, writes doc/crossings.md (7 min, not in CI)
 make noise-contributors  # the largest noise sources at ss_hot, named on the schematic
 make layout-png          # doc/cc_ota.png and doc/cc_trimdac.png from the drawn GDS, through KLayout
+make flow                # catcal_ctrl through the stock OpenROAD flow on sky130hd into build/flow/
+make yield               # spreads over 10 seeds at each corner and the model's calibration yield (27 min, not in CI)
+make datasheet-figures   # gain error, slew, CMRR, PSRR and the datasheet's plots (11 min, not in CI)
 ```
 
 `signoff` is a tool this project needs: it runs the benches at the corners and holds each figure to
 the specification's locked limits. Its last line decides. Only SIGNOFF PASS is signed off, and
 SIGNOFF OPEN means that everything that failed is in signoff/pending, the list of what is not met or
 not built yet. The other tools are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic (which draws the core
-and extracts it for signoff), KLayout for the pictures, Python 3 with NumPy and pytest, and the sky130A
+and extracts it for signoff), OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD and Yosys, KLayout
+for the pictures, matplotlib for the plots (installed by their make target), Python 3 with NumPy and pytest, and the sky130A
 PDK under $PDK_ROOT.
 
 ## Layout of the project
@@ -135,11 +147,13 @@ PDK under $PDK_ROOT.
 |---|---|
 | spice/ | one subcircuit a file, and catcal_ota.spice |
 | rtl/, tb/ | catcal_ctrl.sv, its d_cosim wrapper, its bench and reset test |
-| benches/ | ngspice testbenches, one a bench, and noise_contributors.sp (schematic only) |
+| benches/ | ngspice testbenches, one a bench, noise_contributors.sp (schematic only), model/ (the model's own decks) |
+| flow/ | config.mk, constraint.sdc and run.sh, catcal_ctrl through OpenROAD-flow-scripts |
+| datasheet/ | figures.py and plots.py (doc/datasheet_figures.md and the plots), yield_record.py (doc/yield.md) |
 | layout/ | cc_ota.tcl and cc_trimdac.tcl (Magic Tcl, placement kept as data), snapshot.py (pictures) |
-| catcal/ | Python: harmonics.py (THD), offset.py (offset readout), extracted.py (tells an extraction from a schematic), centroid.py (placement check) |
+| catcal/ | Python: harmonics.py (THD), offset.py (offset readout), extracted.py (tells an extraction from a schematic), centroid.py (placement check), model.py (the behavioural model), model_bench.py (its block simulations), runs.py |
 | crossings/ | crossings.toml (the crossings added to the sign-off corners) and report.py, the generator of doc/crossings.md |
-| design/ | schematic.toml, the configuration of design runs on schematics (noise contributors) |
+| design/ | schematic.toml (noise contributors on the schematic) and datasheet.toml (the datasheet's testbenches) |
 | tests/ | pytest, with cases/ and faults/ (the planted faults, deliberate test bugs applied to a copy) |
 | signoff/ | catcal_ota.toml, cc_ota.toml, cc_trimdac.toml, the locked limits, pending |
-| doc/ | design_review.rst, failures.md, attempts/ (records of attempts at a missed row), crossings.md (generated), cc_ota.png and cc_trimdac.png |
+| doc/ | datasheet.md, design_review.rst, failures.md, attempts/ (records of attempts at a missed row), crossings.md, datasheet_figures.md and yield.md (generated), the plots |
