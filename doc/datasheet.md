@@ -84,9 +84,9 @@ behavioural model. The runs are listed under Runs.
 | DAC carry 31 to 32 | worst of 10 seeds, tt | | 0.031 | | LSB | ≤ 0.25 (project) | extracted | A |
 | open-loop gain of cc_ota alone | 2 pF | 41.2 | 42.3 | 43.0 | dB | ≥ 40 (project) | extracted | A |
 | DAC full-scale current | cc_trimdac alone | 18.3 | 18.9 | 19.0 | µA | 15.8 to 20.0 (project) | extracted | A |
-| model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.64 | 0.64 | 1.78 | dB | ≤ 3 at tt | model | B |
-| residual offset after the search | half LSB, comparator, carry | 0.370 | 0.438 | 0.495 | mV | ≤ 1.0 (project) | model | B |
-| dynamic range | 0.5 Vpp sine over the noise | 68.5 | 69.4 | 70.4 | dB | ≥ 66 (stretch) | model | B |
+| model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.64 | 0.64 | 1.78 | dB | ≤ 3 at tt | model | A, B |
+| residual offset after the search | half LSB, comparator, carry | 0.370 | 0.438 | 0.495 | mV | ≤ 1.0 (project) | model | A, B |
+| dynamic range | 0.5 Vpp sine over the noise | 68.5 | 69.4 | 70.4 | dB | ≥ 66 (stretch) | model | A, B |
 | slew rate | largest output current, 2.4 pF | 28.7 | 30.5 | 30.5 | V/µs | | model | B |
 | calibration yield | within 1.0 mV, 100000 draws a corner | 100.000 | 100.000 | 100.000 | % | | model | D |
 
@@ -96,8 +96,8 @@ schematic. The tail headroom row is missed at ss_cold and is out of reach (doc/a
 that it guards holds there, at −82.6 dBc.
 
 The model takes its slew from the static output current at ±0.4 V of differential input, and its
-figure lies within 1 % of the rising slope measured in run C. The falling slope is 23 % lower. The model has
-no term for it, because it takes the current from a static sweep.
+figure lies within 1 % of the rising slope measured in run C. The falling slope is 23 % lower, and
+the model has no term for it, because it takes the current from a static sweep.
 
 ## Curves
 
@@ -128,10 +128,11 @@ The transfer table has 7 differential inputs from −6 to 6 mV and 15 output lev
 1.25 V, and the fit is a polynomial of order 3 in the input and 6 in the output. At tt the model's
 THD is −76.1 dBc against −76.8 dBc from the transistors, and at the other corners it lies 0.7 to
 1.8 dB above them. The model's A0 (41.3 dB at tt) is 0.6 dB above the loop gain of the ac testbench.
-The largest residual over 100000 draws is 0.59 mV at ss_hot, so every draw at every corner is
-trimmed to within 1.0 mV. The calibration yield draws the untrimmed
-offset, the comparator offset and the carry error from the spreads of 10 seeded runs at each corner,
-recorded in doc/yield.md, and runs the search of the controller on each draw.
+
+The calibration yield draws the untrimmed offset, the comparator offset and the carry error from the
+spreads of 10 seeded runs at each corner, recorded in doc/yield.md, and runs the controller's search
+on each draw. The largest residual over 100000 draws is 0.59 mV at ss_hot, so every draw at every
+corner is trimmed to within 1.0 mV.
 
 The noise is an estimate from .noise, because ngspice's devices make no noise in a transient and it
 has no periodic noise analysis. The clocked comparator and the switches' charge injection are not in
@@ -152,8 +153,8 @@ the pair and the mirrors, and at most 0.5 pitch from the array centre for each D
 ![cc_trimdac](cc_trimdac.png)
 
 The controller is taken through the stock OpenROAD flow on sky130hd (flow/run.sh) with the slow
-(ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views, the kit's nearest to the supply and
-temperature range, and a 5 % derate. It routes with 0 violations, a worst setup slack of 77.8 ns and
+(ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views and a 5 % derate. These are the
+kit's nearest views, and they lie just outside the supply and temperature range on either side. It routes with 0 violations, a worst setup slack of 77.8 ns and
 a worst hold slack of 0.171 ns at 10 MHz (run A).
 
 ## Runs
@@ -165,4 +166,7 @@ a worst hold slack of 0.171 ns at 10 MHz (run A).
 | C | `make datasheet-figures`, figures in doc/datasheet_figures.md | 2026-12-25 |
 | D | `make yield`, recorded in doc/yield.md | 2026-12-25 |
 
-All runs simulate cc_ota and cc_trimdac from their Magic extraction (capacitance only).
+All runs simulate cc_ota and cc_trimdac from their Magic extraction (capacitance only). Run A judges
+the model's rows at tt (THD agreement, dynamic range) and at every corner (residual), and gives the
+same figures as run B. The model's THD against the transistors at the other three corners is from
+run B.
