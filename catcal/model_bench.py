@@ -54,9 +54,10 @@ def local_copy(path, folder):
 
 def deck(template, header, netlist, top, load):
     folder = Path(top).parent
-    lines = template.read_text().splitlines()
+    source = template.read_text()
+    lines = source.splitlines()
     text = [lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"']
-    if "{cload}" in template.read_text() and not re.search(r"^\.param\s+cload", template.read_text(), re.M):
+    if "{cload}" in source and not re.search(r"^\.param\s+cload", source, re.M):
         text.append(f".param cload={load}")
     for line in lines[1:]:
         words = line.split()

@@ -3,7 +3,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# the decks echo "name = number" flush left; ngspice's own padded meas lines are not figures
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
 
 def read_figures(path):
