@@ -101,10 +101,10 @@ Runs here are `signoff run signoff/cc_ota.toml`, `signoff run signoff/cc_trimdac
 - **Transfer table of 2911 points took 14 minutes a corner.** Every point of the nested dc sweep of
   the whole buffer needed gmin stepping. Fix: 7 inputs from −6 to 6 mV and 15 output levels from
   0.55 to 1.25 V (105 points, under a minute). The polynomial fitted to the coarse table gives the
-  same THD within 0.3 dB at tt as the fit to the full one, because the loop keeps the input within
+  same model THD within 0.3 dB at tt as the fit to the full one (both tables extracted), because the loop keeps the input within
   a few millivolts.
 - **Transistor THD of −59.5 dBc at tt in the model testbench** against −76.8 dBc in the thd
-  testbench. The controller's netlist names its d_cosim library under $ROOT, which the command
+  testbench, both with the core extracted. The controller's netlist names its d_cosim library under $ROOT, which the command
   testbench filled in only in its own deck, so the controller never loaded and ngspice ran on. Fix:
   included files are copied into the run folder with $ROOT filled in, and a run whose log says that
   a library or file could not be opened fails.
