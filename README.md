@@ -99,7 +99,9 @@ doc/datasheet.md, which names the run of each figure. The crossings of the corne
 is met except tail headroom (27.8 mV at ss devices with low resistors and capacitors at −40 °C).
 The phase margin there is 56.4°.
 
-The run of `.ci/run` on a fresh clone took 28 minutes on 8 cores, of which the catcal_ota rows took 23 and the planted faults 5.
+The last run of `.ci/run` on a fresh clone took 31 minutes on 8 cores, of which the catcal_ota rows
+took 25 and the planted faults 5, so it misses the 30-minute aim by a minute. The run before it, on
+the same circuits and testbenches, took 28 minutes.
 
 ## The drawn core
 
