@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand. A second
-reading of the plan and the specification added N1 to N4. The first cut changed the plan in one
+The plan was reviewed before design work by working concrete cases through it with hand
+calculations, without simulation. A second reading of the plan and the specification added N1 to N4. The first cut changed the plan in one
 place, the level-shifted PMOS mirror of cc_ota, and that change was reviewed the same way with short
 runs (L1). The review of the first cut and of the plans for the drawn core and the model added D1 to D8. Each finding below gives the failing case,
 its severity, the fix taken and the test or run that covers it. A run named here is listed in the
@@ -91,9 +91,7 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
        five corners, offset drift, noise and power held.
      - minor
      - None needed. At that crossing (ss_cold_lowrc) the pair keeps 167 mV of margin and the loop
-       56.4° of phase margin against 55°, with both blocks extracted. Longer shift resistors
-       (l = 75 µm) raised tl to 0.75 V in a trial and moved no other figure by more than 0.3, so
-       they were not taken.
+       56.4° of phase margin against 55°, with both blocks extracted.
      - ``make crossings`` (doc/crossings.md); ``pair_headroom``
    * - D1
      - Every deck included the kit's standard-cell SPICE by an absolute path, so no bench ran on a
@@ -110,7 +108,8 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
        above its ``.subckt``, and every element renumbered (``X0``, ``Cw0``).
      - ``tests/test_extracted.py`` (a schematic without wire loads fails); the thd and ac benches
    * - D3
-     - ``tail_headroom`` is 28.4 mV at ss_cold against the project's 50 mV, with three recorded
+     - ``tail_headroom`` is 28.7 mV at ss_cold on the extracted core (28.4 mV on the schematic)
+       against the project's 50 mV, with three recorded
        attempts and an analysis of the tail's Vdsat floor at −40 °C.
      - minor
      - The row's ``out_of_reach`` names three attempt records, doc/attempts/tail_headroom_1.md to

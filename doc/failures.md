@@ -21,7 +21,8 @@ first cut.
 
   A saturated nfet_01v8 tail at 80 µA and −40 °C has at least about 33 mV of Vdsat however wide it
   is, so no tail reaches 50 mV at ss_cold. A pair four times wider (w = 320) gives 64.5 mV but 45° of
-  phase margin at ss_cold. The row stays pending at 28.4 mV.
+  phase margin at ss_cold. The row stays pending at 28.4 mV on the schematic and 28.7 mV on the
+  extracted core.
 - **DC gain 40.5 to 42.3 dB against the 44 dB planned.** Output resistance is 170 to 200 kΩ, and the
   5 µA of level-shift current in the output branches costs about 1 dB. Not fixed, because THD has
   more than 15 dB of margin.
@@ -32,7 +33,7 @@ first cut.
 
 - **Trim reach 12.7 mV at ss_cold with Iu = 0.20 µA.** gm1 came out near 850 µS at tt and 970 µS
   cold rather than the planned 600 µS. Fix: Iu of 0.27 µA, which costs 17.5 µA in the DAC against
-  14 µA planned. Reach is now 17.6 mV at ss_cold.
+  14 µA planned. The trim testbench then gave 19.5 mV of reach at ss_cold on the extracted core.
 - **Fatal model check at w = 0.42, l = 20 on the ss models** ("Pclm negative"). Fix: unit width 0.5 µm.
 - **DAC reference copy 18 % low at ss, −40 °C.** The quarter copy was narrower than the tail unit.
   Fix: four tail units in series.
@@ -76,7 +77,7 @@ Runs here are `signoff run signoff/cc_ota.toml`, `signoff run signoff/cc_trimdac
   its own cells before it draws.
 - **A trim DAC layout could not match its schematic.** Each bit's unit stacks shared one middle net,
   while a drawn stack has its own, and LVS merges no series devices. Fix: one middle net a unit in
-  cc_trimdac.py. dac_carry is 0.106 LSB worst over 10 seeds at tt, as before.
+  cc_trimdac.py. The drawn array then gave a dac_carry of 0.031 LSB, worst of 10 seeds at tt.
 - **Latch-up spacing (LU.2) in the DAC array.** The 20 µm units lay more than 15 µm from a p-tap with
   only a ring round the array. Fix: a tap under each vss column rail and a strip under the side vss line.
 - **Metal1 below minimum area** on the unused gate contacts of the minimum switches and inverters. Fix:
