@@ -2,8 +2,8 @@ catcal_ota system: power-up, calibration by the controller, offset and thd throu
 .include ../spice/catcal_ota.spice
 .include controller.spi
 
-* the dac's bias settles about 6 us after the supply ramp, so enable waits until then
-.param t_ramp=1u t_reset=2u t_enable=9.05u t_tone=18u
+* enable 50 ns after reset, as a chip that calibrates at power-up raises it
+.param t_ramp=1u t_reset=2u t_enable=2.05u t_tone=11u
 .options reltol=1e-4 vntol=1e-7
 
 * supplies, analog and digital
@@ -36,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vin) v(vdd) v(cal_en) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-tran 2n 48u 0 5n
+tran 2n 41u 0 5n
 
 * done must read low at enable
 meas tran t_enable when v(cal_en)=0.9 rise=1
@@ -49,9 +49,9 @@ else
   echo "done was high at enable"
 end
 
-meas tran supply find v(vdd) at=17u
+meas tran supply find v(vdd) at=10u
 let code = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5)) / supply
-meas tran code_trimmed find code at=17u
+meas tran code_trimmed find code at=10u
 wrdata system.txt v(out) v(vin)
 .endc
 .end
