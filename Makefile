@@ -32,7 +32,8 @@ layout-png: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
 doc/%.png: build/layout/%.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
-sim: all
+# the configuration simulates the drawn blocks from their extraction
+sim: all layout
 	signoff sim signoff/catcal_ota.toml system --corner tt --samples 0
 
 logic:
@@ -60,7 +61,7 @@ datasheet-figures: all layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-centroid:
+centroid: layout
 	$(PYTHON) -m catcal.centroid $(wildcard layout/*.tcl)
 
 # the largest noise sources at ss_hot, named on the schematic

@@ -1,9 +1,5 @@
 catcal_ota ac: unity-gain loop gain by a tian probe at the ota inverting input
-.include ../spice/cc_bias.spice
-.include ../spice/cc_ota.spice
-.include ../spice/cc_trimdac.spice
-.include ../spice/cc_switches.spice
-.include ../spice/cc_comparator.spice
+.include ../spice/catcal_ota.spice
 
 vdd vdd 0 {vdd}
 iref vdd iref_pin 10u
@@ -29,22 +25,9 @@ xbinvcm low 0 0 vdd vdd in_vcm sky130_fd_sc_hd__buf_2
 xbfb low 0 0 vdd vdd fb_open sky130_fd_sc_hd__buf_2
 xbclk low 0 0 vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 
-* leaves wired as in catcal_ota, with the probe between the feedback switch and the ota
-xbias vdd 0 iref_pin vbn vbd cc_bias
-xota vdd 0 inp inn out vbn tl tr cc_ota
-xdac vdd 0 vbd c0 c1 c2 c3 c4 c5 half tl tr cc_trimdac
-xsw vdd 0 vin vcm out inp inn_sw in_vcm fb_open cc_switches
-xcmp vdd 0 out vcm cmp_clk cmp cc_comparator
+* the ip with its feedback broken at the ota's inverting input, where the probe sits
+xdut vdd 0 vin vcm out iref_pin c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cmp inn_sw inn catcal_ota_core
 cload out 0 {cload}
-
-* wire estimates between blocks
-cw_vbn vbn 0 5f
-cw_vbd vbd 0 8f
-cw_inp inp 0 3f
-cw_inn inn_sw 0 3f
-cw_tl tl 0 4f
-cw_tr tr 0 4f
-cw_out out 0 6f
 
 * tian probe, voltage then current injection
 vprobe inn inn_sw dc 0 ac 0

@@ -31,12 +31,12 @@ cload out 0 {cload}
 * replicas of the pair and the tail at the drawn devices' terminal voltages
 * Extraction renumbers the devices of cc_ota, so their operating points cannot be read by name.
 * Each replica has the schematic size and sits at the same gate, drain and source voltages.
-ed1 d1 0 xdut.tl 0 1
-eg1 g1 0 xdut.inn 0 1
-ed2 d2 0 xdut.tr 0 1
-eg2 g2 0 xdut.inp 0 1
-es s 0 xdut.xota.tail 0 1
-egt gt 0 xdut.vbn 0 1
+ed1 d1 0 xdut.xcore.tl 0 1
+eg1 g1 0 xdut.xcore.inn 0 1
+ed2 d2 0 xdut.xcore.tr 0 1
+eg2 g2 0 xdut.xcore.inp 0 1
+es s 0 xdut.xcore.xota.tail 0 1
+egt gt 0 xdut.xcore.vbn 0 1
 xrep1 d1 g1 s 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xrep2 d2 g2 s 0 sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xrept s gt 0 0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
@@ -54,7 +54,7 @@ if pair2 < pair1
 end
 set pair_low = $&pair1
 set tail_low = $&tail
-echo "input 0.65 V: out $&v(out) V, tl $&v(xdut.tl) V, tr $&v(xdut.tr) V, tail node $&v(xdut.xota.tail) V"
+echo "input 0.65 V: out $&v(out) V, tl $&v(xdut.xcore.tl) V, tr $&v(xdut.xcore.tr) V, tail node $&v(xdut.xcore.xota.tail) V"
 
 * high crest
 alter vsig dc = 1.15
@@ -65,7 +65,7 @@ let tail = @m.xrept.msky130_fd_pr__nfet_01v8[vds] - @m.xrept.msky130_fd_pr__nfet
 if pair2 < pair1
   let pair1 = pair2
 end
-echo "input 1.15 V: out $&v(out) V, tl $&v(xdut.tl) V, tr $&v(xdut.tr) V, tail node $&v(xdut.xota.tail) V"
+echo "input 1.15 V: out $&v(out) V, tl $&v(xdut.xcore.tl) V, tr $&v(xdut.xcore.tr) V, tail node $&v(xdut.xcore.xota.tail) V"
 
 * worst of both crests
 let pair_low = $pair_low

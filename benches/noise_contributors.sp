@@ -43,22 +43,22 @@ echo "noise_uvrms = $&noise_uvrms"
 let total = onoise_total^2
 let listed = 0
 foreach device xota.xm1.msky130_fd_pr__nfet_01v8_lvt xota.xm2.msky130_fd_pr__nfet_01v8_lvt xota.xm9.msky130_fd_pr__nfet_01v8 xota.xp3.msky130_fd_pr__pfet_01v8 xota.xp4.msky130_fd_pr__pfet_01v8 xota.xp5.msky130_fd_pr__pfet_01v8 xota.xp6.msky130_fd_pr__pfet_01v8 xota.xn7.msky130_fd_pr__nfet_01v8 xota.xn8.msky130_fd_pr__nfet_01v8 xota.xsl.msky130_fd_pr__nfet_01v8 xota.xsr.msky130_fd_pr__nfet_01v8 xsw.xs1n.msky130_fd_pr__nfet_01v8_lvt xsw.xs1p.msky130_fd_pr__pfet_01v8_lvt xsw.xs3n.msky130_fd_pr__nfet_01v8_lvt xsw.xs3p.msky130_fd_pr__pfet_01v8_lvt
-  let part = onoise_total.m.xdut.$device^2
+  let part = onoise_total.m.xdut.xcore.$device^2
   let listed = listed + part
   let share = 100 * part / total
   if share >= 1
-    echo "contributor xdut.$device $&share %"
+    echo "contributor xdut.xcore.$device $&share %"
   end
 end
 let part = onoise_total_r.xrin.x0.rbody^2 + onoise_total_r.xrin.x0.rhead^2
 let listed = listed + part
 let share = 100 * part / total
 echo "contributor xrin (source resistor) $&share %"
-let part = onoise_total_r.xdut.xota.xrl.x0.rbody^2 + onoise_total_r.xdut.xota.xrl.x0.rhead^2
-let part = part + onoise_total_r.xdut.xota.xrr.x0.rbody^2 + onoise_total_r.xdut.xota.xrr.x0.rhead^2
+let part = onoise_total_r.xdut.xcore.xota.xrl.x0.rbody^2 + onoise_total_r.xdut.xcore.xota.xrl.x0.rhead^2
+let part = part + onoise_total_r.xdut.xcore.xota.xrr.x0.rbody^2 + onoise_total_r.xdut.xcore.xota.xrr.x0.rhead^2
 let listed = listed + part
 let share = 100 * part / total
-echo "contributor xdut.xota.xrl and xrr (level shift) $&share %"
+echo "contributor xdut.xcore.xota.xrl and xrr (level shift) $&share %"
 let share = 100 * (total - listed) / total
 echo "contributor rest (bias, trim dac, other devices) $&share %"
 .endc

@@ -1,12 +1,17 @@
 catcal_ota ota_gain: open-loop dc gain of cc_ota into cload, output held near 0.9 V by a slow servo
+.include ../spice/cc_bias.spice
 .include ../spice/cc_ota.spice
+.include ../spice/cc_trimdac.spice
 
 vdd vdd 0 {vdd}
+iref vdd iref_pin 10u
+rref vdd iref_pin 10meg
 
-* bias diode, one tail unit of cc_bias at 10 ua, so the tail of eight units carries 80 ua
-iref vdd vbn 10u
-rref vdd vbn 10meg
-xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+* bias and trim dac at code 32, which load tl and tr with their common-mode current as in catcal_ota
+xbias vdd 0 iref_pin vbn vbd cc_bias
+xdac vdd 0 vbd low low low low low code5 low tl tr cc_trimdac
+vlow low 0 0
+vcode5 code5 0 {vdd}
 
 xdut vdd 0 inp inn out vbn tl tr cc_ota
 cload out 0 {cload}

@@ -1,9 +1,5 @@
 catcal_ota rejection: cmrr and psrr of the unity-gain buffer at 100 khz, input-referred
-.include ../spice/cc_bias.spice
-.include ../spice/cc_ota.spice
-.include ../spice/cc_trimdac.spice
-.include ../spice/cc_switches.spice
-.include ../spice/cc_comparator.spice
+.include ../spice/catcal_ota.spice
 
 * cmrr = ad/acm of the ota in its unity-gain loop, psrr = closed-loop gain over vdd-to-output gain
 
@@ -34,28 +30,15 @@ xbinvcm low 0 0 vdig vdig in_vcm sky130_fd_sc_hd__buf_2
 xbfb low 0 0 vdig vdig fb_open sky130_fd_sc_hd__buf_2
 xbclk low 0 0 vdig vdig cmp_clk sky130_fd_sc_hd__buf_2
 
-* leaves wired as in catcal_ota, with a source in series with the feedback at the ota inverting input
-xbias vdd 0 iref_pin vbn vbd cc_bias
-xota vdd 0 inp inn out vbn tl tr cc_ota
-xdac vdd 0 vbd c0 c1 c2 c3 c4 c5 half tl tr cc_trimdac
-xsw vdd 0 vin vcm out inp inn_sw in_vcm fb_open cc_switches
-xcmp vdd 0 out vcm cmp_clk cmp cc_comparator
+* the ip with its feedback broken at the ota's inverting input, where a source sits in series
+xdut vdd 0 vin vcm out iref_pin c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cmp inn_sw inn catcal_ota_core
 cload out 0 {cload}
-
-* wire estimates between blocks
-cw_vbn vbn 0 5f
-cw_vbd vbd 0 8f
-cw_inp inp 0 3f
-cw_inn inn_sw 0 3f
-cw_tl tl 0 4f
-cw_tr tr 0 4f
-cw_out out 0 6f
 
 vfeed inn inn_sw dc 0 ac 0
 
 .control
 set num_threads=1
-save v(out) v(vin) v(vdd) v(inp) v(inn)
+save v(out) v(vin) v(vdd) v(xdut.inp) v(inn)
 
 * input, then feedback source, then supply
 alter vsig ac = 1
@@ -68,10 +51,10 @@ alter vdd ac = 1
 ac lin 1 100k 100k
 
 * out = ad (inp - inn) + acm (inp + inn) / 2, solved from the first two runs
-let diff_in = ac1.v(inp) - ac1.v(inn)
-let common_in = (ac1.v(inp) + ac1.v(inn)) / 2
-let diff_feed = ac2.v(inp) - ac2.v(inn)
-let common_feed = (ac2.v(inp) + ac2.v(inn)) / 2
+let diff_in = ac1.v(xdut.inp) - ac1.v(inn)
+let common_in = (ac1.v(xdut.inp) + ac1.v(inn)) / 2
+let diff_feed = ac2.v(xdut.inp) - ac2.v(inn)
+let common_feed = (ac2.v(xdut.inp) + ac2.v(inn)) / 2
 let det = diff_in * common_feed - diff_feed * common_in
 let gain_diff = (ac1.v(out) * common_feed - ac2.v(out) * common_in) / det
 let gain_common = (diff_in * ac2.v(out) - diff_feed * ac1.v(out)) / det

@@ -38,7 +38,7 @@ cload out 0 {cload}
 
 .control
 set num_threads=1
-save out vin vdd xdut.tl xdut.tr
+save out vin vdd xdut.xcore.tl xdut.xcore.tr
 
 * Every plot is dropped before the next operating point, so a point that does not converge leaves
 * no v(out) behind and the run stops on the missing vector instead of reading the previous code.
@@ -46,14 +46,14 @@ destroy all
 op
 set out0 = $&v(out)
 set supply = $&v(vdd)
-echo "code 0: out $&v(out) V, in $&v(vin) V, tl $&v(xdut.tl) V, tr $&v(xdut.tr) V"
+echo "code 0: out $&v(out) V, in $&v(vin) V, tl $&v(xdut.xcore.tl) V, tr $&v(xdut.xcore.tr) V"
 
 * code 32
 alter vcode5 dc = $supply
 destroy all
 op
 set out32 = $&v(out)
-echo "code 32: out $&v(out) V, in $&v(vin) V, tl $&v(xdut.tl) V, tr $&v(xdut.tr) V"
+echo "code 32: out $&v(out) V, in $&v(vin) V, tl $&v(xdut.xcore.tl) V, tr $&v(xdut.xcore.tr) V"
 
 * code 63
 alter vcode0 dc = $supply
@@ -64,7 +64,7 @@ alter vcode4 dc = $supply
 destroy all
 op
 set out63 = $&v(out)
-echo "code 63: out $&v(out) V, in $&v(vin) V, tl $&v(xdut.tl) V, tr $&v(xdut.tr) V"
+echo "code 63: out $&v(out) V, in $&v(vin) V, tl $&v(xdut.xcore.tl) V, tr $&v(xdut.xcore.tr) V"
 
 * figures
 let low_side = 1000 * abs($out0 - $out32)

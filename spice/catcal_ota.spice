@@ -7,18 +7,24 @@
 .include cc_comparator.spice
 
 .subckt catcal_ota vdd vss vin vcm out iref c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cmp
+xcore vdd vss vin vcm out iref c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cmp inn inn catcal_ota_core
+.ends catcal_ota
+
+* the leaves, with the switches' side of inn (inn_sw) kept apart from the ota's, so that the loop
+* testbenches can break the feedback there with a probe
+.subckt catcal_ota_core vdd vss vin vcm out iref c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cmp inn_sw inn
 xbias vdd vss iref vbn vbd cc_bias
 xota vdd vss inp inn out vbn tl tr cc_ota
 xdac vdd vss vbd c0 c1 c2 c3 c4 c5 half tl tr cc_trimdac
-xsw vdd vss vin vcm out inp inn in_vcm fb_open cc_switches
+xsw vdd vss vin vcm out inp inn_sw in_vcm fb_open cc_switches
 xcmp vdd vss out vcm cmp_clk cmp cc_comparator
 
 * wire estimates between blocks
 cw_vbn vbn vss 5f
 cw_vbd vbd vss 8f
 cw_inp inp vss 3f
-cw_inn inn vss 3f
+cw_inn inn_sw vss 3f
 cw_tl tl vss 4f
 cw_tr tr vss 4f
 cw_out out vss 6f
-.ends catcal_ota
+.ends catcal_ota_core
