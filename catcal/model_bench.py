@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import subprocess
@@ -9,7 +10,7 @@ import numpy as np
 
 from catcal import model
 from catcal.harmonics import thd_dbc
-from catcal.runs import read_figures
+from catcal.runs import FigureError, read_figures
 from catcal.waveform import WaveformError, column, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,20 +101,40 @@ def transfer_parameters(run_folder, load):
     print(f"transfer fit: {len(current)} points, largest misfit {100 * misfit:.3f} % of full current")
 
     sweep = column(read_wrdata(folder / "slew.txt"), "current_a")
-    if len(sweep) != 3:
-        raise BenchError(f"slew sweep has {len(sweep)} points, not 3")
-    slew_current = min(abs(sweep[0]), abs(sweep[-1]))
-
     gm = transfer.gm()
-    return transfer, gm, gm / transfer.output_conductance(), slew_current
+    return transfer, gm, gm / transfer.output_conductance(), slew_current(sweep)
+
+
+def slew_current(sweep):
+    """Smaller of the two output currents at -0.4 V and +0.4 V differential input, which slews the load."""
+    sweep = np.asarray(sweep, dtype=float)
+    if sweep.shape != (3,):
+        raise BenchError(f"slew sweep has {sweep.size} points, not 3")
+    if not np.all(np.isfinite(sweep)) or not sweep[0] * sweep[-1] < 0:
+        raise BenchError(f"slew sweep does not source at one end and sink at the other: {sweep.tolist()}")
+    return float(min(abs(sweep[0]), abs(sweep[-1])))
 
 
 def code_parameters(run_folder, load):
     _, printed = simulate("codes", BENCHES / "model" / "codes.sp", run_folder, load)
-    out = {code: need(printed, f"out{code}_v", "codes") for code in (0, 31, 32, 63)}
-    lsb = abs(out[0] - out[63]) / 63
-    carry = (abs(out[32] - out[31]) - lsb) / lsb
-    return lsb, carry
+    return lsb_and_carry({code: need(printed, f"out{code}_v", "codes") for code in (0, 31, 32, 63)})
+
+
+def lsb_and_carry(out):
+    """Mean step over the 63 codes, and the step from 31 to 32 less one LSB, in LSB.
+
+    The steps are taken in the direction from code 0 to code 63, so that a mid-scale step against it
+    reads as a carry error of more than one LSB.
+    """
+    values = [out.get(code) for code in (0, 31, 32, 63)]
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise BenchError(f"codes: outputs at codes 0, 31, 32 and 63 needed, got {out}")
+    span = out[63] - out[0]
+    if span == 0:
+        raise BenchError("codes: the output at code 63 equals that at code 0")
+    lsb = abs(span) / 63
+    step = (out[32] - out[31]) * math.copysign(1.0, span)
+    return lsb, (step - lsb) / lsb
 
 
 def comparator_offset(run_folder, load):
@@ -164,7 +185,7 @@ def main():
         path = run_folder / "parameters.json"
         path.write_text(json.dumps(parameters, indent=1) + "\n")
         arguments = [str(path), "--thd-transistor", f"{transistor_thd(run_folder, load):.4f}"]
-    except (BenchError, WaveformError, model.ParameterError, OSError) as error:
+    except (BenchError, FigureError, WaveformError, model.ParameterError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 

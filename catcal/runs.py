@@ -1,23 +1,33 @@
+import math
 import re
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 # the decks echo "name = number" flush left; ngspice's own padded meas lines are not figures
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
+FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) =(?: (.*))?$")
+
+
+class FigureError(Exception):
+    pass
 
 
 def read_figures(path):
     """Every 'name = number' line of a run's log; a missing log gives none."""
     figures = {}
     if path.is_file():
-        for line in path.read_text(errors="replace").splitlines():
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
             match = FIGURE_LINE.match(line)
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pass
+            if not match:
+                continue
+            try:
+                value = float((match.group(2) or "").strip())
+            except ValueError:
+                value = math.nan
+            # an echo of a vector that a failed measure left undefined prints nothing after the sign
+            if not math.isfinite(value):
+                raise FigureError(f"{path}:{number}: {match.group(1)} is not a number: {line.strip()}")
+            figures[match.group(1)] = value
     return figures
 
 

@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from catcal.runs import corner_lines, git_state, read_figures  # noqa: E402
+from catcal.runs import FigureError, corner_lines, git_state, read_figures  # noqa: E402
 CONFIG = "crossings/crossings.toml"
 OUT = Path("build/crossings/runs")
 DOC = Path("doc/crossings.md")
@@ -57,13 +57,6 @@ def load_config(path):
     return corners, rows, benches
 
 
-def figure_number(text):
-    try:
-        return float(text)
-    except ValueError:
-        return None
-
-
 def run_folder_key(name, corner):
     """Split a run folder name such as ff_hot_low_cload_2.4p_sample_3 into (cload, sample)."""
     rest = name[len(corner):]
@@ -95,30 +88,47 @@ def simulate(bench, corner, flags):
             "output": result.stdout + result.stderr, "seconds": seconds, "out": out}
 
 
-def collect(job, rows_by_about):
-    """Figures of every run of one process, the rows signoff judged there, and its failures."""
-    bench, corner, out = job["bench"], job["corner"], ROOT / job["out"]
-    runs = {}
-    folder = out / "spec" / bench
-    if folder.is_dir():
-        for run in sorted(folder.iterdir()):
-            if not run.is_dir() or not run.name.startswith(corner):
-                continue
-            figures = read_figures(run / "run.log")
-            figures.update(read_figures(run / "post.log"))
-            runs[run_folder_key(run.name, corner)] = figures
+def read_table(path, rows_by_about):
+    """Rows of signoff's spec/table.md by name: its limit, worst value, where, and status."""
+    judged = {}
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("| Row | Limit | Worst |"):
+        raise FigureError(f"{path}: not a table of rows")
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise FigureError(f"{path}: a line of {len(cells)} cells: {line}")
+        if cells[0] not in rows_by_about:
+            raise FigureError(f"{path}: no row is about '{cells[0]}'")
+        judged[rows_by_about[cells[0]]] = {"limit": cells[1], "worst": cells[2], "unit": cells[3],
+                                           "where": cells[4], "status": cells[7]}
+    return judged
 
-    judged = []
-    table = out / "spec" / "table.md"
-    if table.is_file():
-        for line in table.read_text().splitlines()[2:]:
-            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-            if len(cells) == 8 and cells[0] in rows_by_about:
-                judged.append({"row": rows_by_about[cells[0]], "worst": figure_number(cells[2]),
-                               "where": cells[4], "status": cells[7]})
+
+def collect(job, rows_by_about):
+    """Figures of every run of one process, the rows as signoff judged them there, and its failures."""
+    bench, corner, out = job["bench"], job["corner"], ROOT / job["out"]
+    failures = []
+    runs = {}
+    judged = {}
+    try:
+        folder = out / "spec" / bench
+        if folder.is_dir():
+            for run in sorted(folder.iterdir()):
+                if not run.is_dir() or not run.name.startswith(corner):
+                    continue
+                figures = read_figures(run / "run.log")
+                figures.update(read_figures(run / "post.log"))
+                runs[run_folder_key(run.name, corner)] = figures
+        table = out / "spec" / "table.md"
+        if table.is_file():
+            judged = read_table(table, rows_by_about)
+        elif runs:
+            failures.append((corner, "signoff left no spec/table.md"))
+    except (FigureError, OSError) as error:
+        failures.append((corner, str(error)))
 
     # a line that signoff prints about one run and that is not a list of figures reports a failure
-    failures = []
     prefix = f"{bench} {corner}"
     for line in job["output"].splitlines():
         if not line.startswith(prefix):
@@ -128,6 +138,11 @@ def collect(job, rows_by_about):
             failures.append((head[len(bench) + 1:], message.strip()))
     if not runs:
         failures.append((corner, f"no run folder left (signoff sim exited with {job['returncode']})"))
+
+    # signoff sim exits 1 on a missed row; any other exit, or 1 with nothing missed, is a failed run
+    missed = any("missed" in row["status"] for row in judged.values())
+    if job["returncode"] not in (0, 1) or (job["returncode"] == 1 and not missed and not failures):
+        failures.append((corner, f"signoff sim exited with {job['returncode']}"))
     job.update(runs=runs, judged=judged, failures=failures)
     return job
 
@@ -146,26 +161,9 @@ def bench_figures(bench, config_benches, rows, jobs):
 
 def post_names(job):
     names = set()
-    folder = ROOT / job["out"] / "spec" / job["bench"]
-    if folder.is_dir():
-        for run in folder.iterdir():
-            names.update(read_figures(run / "post.log"))
+    for figures in job["runs"].values():
+        names.update(figures)
     return names
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts)
-
-
-def misses(row, value):
-    if value is None:
-        return False
-    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
 
 
 def number(value):
@@ -176,27 +174,17 @@ def number(value):
     return f"{value:.4g}"
 
 
-def row_cload(row):
-    cload = row.get("at", {}).get("cload")
-    return cload if isinstance(cload, str) else None
-
-
-def table_lines(jobs, config_benches, rows):
-    lines = ["| Bench | Figure | Load | Rows | Limit | " + " | ".join(COLUMNS) + " |",
-             "|---|---|---|---|---|" + "---|" * len(COLUMNS)]
-    failed_runs = []
+def figure_lines(jobs, config_benches, rows):
+    lines = ["| Bench | Figure | Load | " + " | ".join(COLUMNS) + " |",
+             "|---|---|---|" + "---|" * len(COLUMNS)]
     for bench, _, _ in BENCHES:
         bench_jobs = [job for job in jobs if job["bench"] == bench]
         if not bench_jobs:
             continue
         by_corner = {job["corner"]: job for job in bench_jobs}
-        bench_rows = [row for row in rows if row["figure"].split(".", 1)[0] == bench and not row.get("stretch")]
         loads = sorted({key[0] for job in bench_jobs for key in job["runs"]} - {None}) or [None]
         for figure in bench_figures(bench, config_benches, rows, bench_jobs):
             for cload in loads:
-                # a row's limit holds at both loads, since the specification's load is 2 pF within 20 %
-                figure_rows = [row for row in bench_rows if row["figure"] == f"{bench}.{figure}"
-                               and not row.get("samples")]
                 cells = []
                 for column in COLUMNS:
                     job = by_corner.get(column)
@@ -207,50 +195,54 @@ def table_lines(jobs, config_benches, rows):
                     seeds = [figures[figure] for key, figures in job["runs"].items()
                              if key[0] == cload and key[1] is not None and figure in figures]
                     if figure in nominal:
-                        value, note = nominal[figure], ""
+                        cells.append(number(nominal[figure]))
                     elif seeds:
-                        value, note = statistics.fmean(seeds), f" (mean of {len(seeds)} seeds)"
+                        cells.append(f"{number(statistics.fmean(seeds))} (mean of {len(seeds)} seeds)")
                     else:
                         cells.append("**failed**")
-                        continue
-                    missed = [row["name"] for row in figure_rows if misses(row, value)]
-                    cells.append(f"**{number(value)} missed**" if missed else number(value) + note)
-                names = ", ".join(row["name"] if row_cload(row) in (None, cload) else f"{row['name']} at {row_cload(row)}"
-                                  for row in figure_rows) or "none"
-                limit = "; ".join(dict.fromkeys(limit_text(row) for row in figure_rows)) or "none"
-                lines.append(f"| {bench} | {figure} | {cload or '–'} | {names} | {limit} | " + " | ".join(cells) + " |")
+                lines.append(f"| {bench} | {figure} | {cload or '–'} | " + " | ".join(cells) + " |")
+    return lines
 
-        # rows over mismatch seeds, as signoff reports them
-        for row in bench_rows:
-            if not row.get("samples"):
+
+def row_lines(jobs, rows):
+    """Each row that a bench of the crossings bears, as signoff's own table of each run gives it."""
+    lines = ["| Row | Bench | Limit | " + " | ".join(COLUMNS) + " |",
+             "|---|---|---|" + "---|" * len(COLUMNS)]
+    for bench, _, _ in BENCHES:
+        by_corner = {job["corner"]: job for job in jobs if job["bench"] == bench}
+        if not by_corner:
+            continue
+        for row in rows:
+            if row["figure"].split(".", 1)[0] != bench:
                 continue
+            limits = {job["judged"][row["name"]]["limit"] for job in by_corner.values() if row["name"] in job["judged"]}
             cells = []
             for column in COLUMNS:
                 job = by_corner.get(column)
-                judged = [item for item in job["judged"] if item["row"] == row["name"]] if job else []
                 if job is None:
                     cells.append("not run")
-                elif bench == "system":
-                    cells.append("seeds not run")
-                elif not judged or judged[0]["worst"] is None:
-                    cells.append("**failed**")
-                elif "missed" in judged[0]["status"]:
-                    cells.append(f"**{number(judged[0]['worst'])} missed**")
+                elif row["name"] not in job["judged"]:
+                    cells.append("not judged")
                 else:
-                    cells.append(number(judged[0]["worst"]))
-            statistic = row.get("statistic", "worst")
-            figure = row["figure"].split(".", 1)[1]
-            lines.append(f"| {bench} | {figure}, {statistic} of {row['samples']} seeds | {row_cload(row) or '–'} | "
-                         f"{row['name']} | {limit_text(row)} | " + " | ".join(cells) + " |")
+                    item = job["judged"][row["name"]]
+                    text = f"{item['worst']} {item['unit']} at {item['where']}, {item['status']}"
+                    cells.append(f"**{text}**" if "missed" in item["status"] else text)
+            lines.append(f"| {row['name']} | {bench} | {'; '.join(sorted(limits)) or '–'} | " + " | ".join(cells) + " |")
+    return lines
 
-        for job in bench_jobs:
-            failed_runs += [(bench, where, message) for where, message in job["failures"]]
-    return lines, failed_runs
+
+def failed_lines(jobs):
+    failed = []
+    for bench, _, _ in BENCHES:
+        for job in jobs:
+            if job["bench"] == bench:
+                failed += [(bench, where, message) for where, message in job["failures"]]
+    return failed
 
 
 def write_doc(jobs, corners, rows, config_benches, seconds, started, max_jobs):
     commit, changed = git_state(["spice", "benches", "signoff", "crossings", "rtl"])
-    lines, failed_runs = table_lines(jobs, config_benches, rows)
+    failed_runs = failed_lines(jobs)
 
     text = ["# Crossings", "",
             "This file is generated by crossings/report.py (`make crossings`). Edit the generator, not this file.", "",
@@ -267,10 +259,12 @@ def write_doc(jobs, corners, rows, config_benches, seconds, started, max_jobs):
             + (f" with local changes to {', '.join(changed)}." if changed else "."),
             "Only the system testbench runs at tt, as a reference. "
             "A figure is nominal unless its line names seeds. The system testbench runs without mismatch here, "
-            "so its rows over seeds are not run. Limits are those of the rows in signoff/catcal_ota.toml and "
-            "the locked limits it includes. A row's limit is applied at both loads, because the specification's "
-            "load is 2 pF within 20 %, and a figure outside it is marked missed.", "",
-            *lines, ""]
+            "so its rows over seeds are not run.", "",
+            *figure_lines(jobs, config_benches, rows), "",
+            "## Rows", "",
+            "Each row's limit, worst value and status are quoted from the table that `signoff sim` leaves in "
+            "spec/table.md of each run, so they are signoff's own judgement at the loads it chose for the row.", "",
+            *row_lines(jobs, rows), ""]
 
     text += ["## Runs that failed", ""]
     if failed_runs:
@@ -326,7 +320,9 @@ def main(argv=None):
 
     failed_runs = write_doc(jobs, corners, rows, config_benches, seconds, started, max_jobs)
     print(f"wrote {DOC} in {seconds / 60:.1f} minutes, {len(failed_runs)} failed run(s)")
-    return 0
+    for bench, where, message in failed_runs:
+        print(f"failed: {bench} at {where}: {message}", file=sys.stderr)
+    return 1 if failed_runs else 0
 
 
 if __name__ == "__main__":

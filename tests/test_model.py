@@ -173,3 +173,51 @@ def test_calibration_yield_of_a_clean_search():
     assert np.max(np.abs(residual)) <= 0.35e-3 + 1e-12
     fraction, _ = model.calibration_yield(0.0, 3e-3, 0.0, 0.0, 0.0, 100.0, 2.5e-3, draws=2000)
     assert 0.7 < fraction < 0.9
+
+
+@pytest.mark.parametrize("sweep", [[-7e-5, 1e-6, 9e-5], [9e-5, 1e-6, -7e-5], [7e-5, 0.0, -9e-5], [-9e-5, 0.0, 7e-5]])
+def test_slew_current_is_the_smaller_end(sweep):
+    assert model_bench.slew_current(sweep) == pytest.approx(7e-5)
+
+
+@pytest.mark.parametrize("sweep", [[-7e-5, 9e-5], [-7e-5, 0.0, 1e-5, 9e-5], [-7e-5, 0.0, float("nan")],
+                                   [7e-5, 0.0, 9e-5], [0.0, 0.0, 9e-5], []])
+def test_garbled_slew_sweep_fails(sweep):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.slew_current(sweep)
+
+
+def outputs(lsb, carry, rising=True):
+    """Outputs at codes 0, 31, 32 and 63 for a given LSB and carry error, rising or falling with the code."""
+    sign = 1.0 if rising else -1.0
+    out = {0: 0.88, 31: 0.88 + sign * 31 * lsb}
+    out[32] = out[31] + sign * (1 + carry) * lsb
+    out[63] = out[32] + sign * (63 - 32 - carry) * lsb
+    return out
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("carry", [0.1, -0.2])
+def test_lsb_and_carry_in_both_directions(rising, carry):
+    lsb, found = model_bench.lsb_and_carry(outputs(7e-4, carry, rising))
+    assert lsb == pytest.approx(7e-4, rel=1e-9)
+    assert found == pytest.approx(carry, abs=1e-9)
+
+
+def test_a_step_against_the_slope_is_a_carry_of_more_than_one_lsb():
+    # out rises 0.7 mV a code but falls 0.35 mV from 31 to 32
+    out = {0: 0.88, 31: 0.88 + 31 * 7e-4, 63: 0.88 + 63 * 7e-4}
+    out[32] = out[31] - 3.5e-4
+    lsb, carry = model_bench.lsb_and_carry(out)
+    assert lsb == pytest.approx(7e-4)
+    assert carry == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("out", [
+    {0: 0.88, 31: 0.90, 32: 0.901},
+    {0: 0.88, 31: 0.90, 32: float("nan"), 63: 0.92},
+    {0: 0.88, 31: 0.90, 32: 0.901, 63: 0.88},
+])
+def test_garbled_code_outputs_fail(out):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.lsb_and_carry(out)
