@@ -9,3 +9,6 @@ set placement(mirror) {
     {Q P P Q}
 }
 set centroid(mirror) common
+
+set terminals(pair) {A {inn tl tail} B {inp tr tail} D {vss vss vss}}
+set terminals(mirror) {P {gl tl vdd} Q {gl nd vdd}}

@@ -4,3 +4,5 @@ set placement(pair) {
     {D B A A B}
 }
 set centroid(pair) common
+
+set terminals(pair) {A {inn tl tail} B {inp tr tail} D {vss vss vss}}

@@ -8,3 +8,5 @@ set placement(units) {
     {D D D D D D}
 }
 set centroid(units) centred
+
+set terminals(units) {0 {vbd bit0 vss} 1 {vbd bit1 vss} 2 {vbd bit2 vss} 3 {vbd bit3 vss} H {vbd bit_half vss} D {vss vss vss}}
