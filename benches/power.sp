@@ -25,11 +25,21 @@ xctrl vdig clk_src rst_n cal_en cmp c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_cl
 
 .control
 set num_threads=1
-save i(vdd) v(vdd)
+save i(vdd) v(vdd) i(vdig) v(vdig)
 tran 1n 5u
-let supply_power = -i(vdd) * v(vdd)
+
+* the controller's kit cells run from vdig, which counts with the ip's own supply
+let analog_power = -i(vdd) * v(vdd)
+let digital_power = -i(vdig) * v(vdig)
+let supply_power = analog_power + digital_power
 meas tran average_power avg supply_power from=3u to=5u
+meas tran average_analog avg analog_power from=3u to=5u
+meas tran average_digital avg digital_power from=3u to=5u
 let power_mw = average_power * 1e3
+let vdd_mw = average_analog * 1e3
+let vdig_mw = average_digital * 1e3
 echo "power_mw = $&power_mw"
+echo "vdd_mw = $&vdd_mw"
+echo "vdig_mw = $&vdig_mw"
 .endc
 .end

@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import os
@@ -163,9 +164,23 @@ def integrate_cycles(rtl=ROOT / "rtl" / "catcal_ctrl.sv"):
     return int(match.group(1))
 
 
-def main():
+def thd_wanted(corner, corners):
+    """Whether the transistor THD runs at this corner: corners is 'all' or names separated by commas."""
+    names = [name.strip() for name in corners.split(",") if name.strip()]
+    if not names:
+        raise BenchError("--thd-corners names no corner")
+    return names == ["all"] or corner in names
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the model's parameters from block simulations at one corner")
+    parser.add_argument("--thd-corners", default="all",
+                        help="corners, separated by commas, at which the transistor THD runs too, or 'all'")
+    args = parser.parse_args(argv)
+
     try:
         run_folder = Path(environment("SIGNOFF_DIR"))
+        corner_name = environment("SIGNOFF_CORNER")
         load = f"{model.LOAD_F * 1e12:g}p"
         transfer, gm, a0, slew_current = transfer_parameters(run_folder, load)
         lsb, carry = code_parameters(run_folder, load)
@@ -184,7 +199,11 @@ def main():
         }
         path = run_folder / "parameters.json"
         path.write_text(json.dumps(parameters, indent=1) + "\n")
-        arguments = [str(path), "--thd-transistor", f"{transistor_thd(run_folder, load):.4f}"]
+        arguments = [str(path)]
+        if thd_wanted(corner_name, args.thd_corners):
+            arguments += ["--thd-transistor", f"{transistor_thd(run_folder, load):.4f}"]
+        else:
+            print(f"transistor THD not simulated at {corner_name} (--thd-corners {args.thd_corners})")
     except (BenchError, FigureError, WaveformError, model.ParameterError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from catcal import model  # noqa: E402
+from catcal.runs import FigureError, read_figures  # noqa: E402
 
 CONFIG = "signoff/catcal_ota.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
@@ -22,16 +23,19 @@ DRAWS = 100000
 SEED = 1
 AMPLITUDES_VPP = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6]
 LIMIT_V = 1e-3
+THD_FIGURES = ("thd_model_dbc", "thd_transistor_dbc", "thd_error_db")
 
 
 class RecordError(Exception):
     pass
 
 
-def run(bench, samples):
+def run(bench, samples, defines=()):
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS)]
     if samples:
         command += ["--samples", str(samples)]
+    for define in defines:
+        command += ["-D", define]
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -69,14 +73,21 @@ def spreads():
 
 
 def parameters():
-    folder = run("model", 0)
+    """Each corner's model parameters, and the THD of its model and of its transistors."""
+    folder = run("model", 0, ["model_thd_corners=all"])
     found = {}
+    thd = {}
     for corner in CORNERS:
         found[corner] = model.read_parameters(folder / corner / "parameters.json")
-    return found
+        figures = read_figures(folder / corner / "command.log")
+        missing = [name for name in THD_FIGURES if name not in figures]
+        if missing:
+            raise RecordError(f"{folder / corner / 'command.log'}: no {', '.join(missing)}")
+        thd[corner] = figures
+    return found, thd
 
 
-def record(table, fitted, out):
+def record(table, fitted, thd_runs, out):
     lines = [
         "# Calibration yield",
         "",
@@ -136,6 +147,21 @@ def record(table, fitted, out):
     for corner in CORNERS:
         thd[corner] = model.buffer_thd_dbc(fitted[corner]["transfer"], AMPLITUDES_VPP)
         lines.append(f"| {corner} | " + " | ".join(f"{value:.1f}" for value in thd[corner]) + " |")
+
+    lines += [
+        "",
+        "## THD of the model against the transistors",
+        "",
+        "THD at 0.5 Vpp and 100 kHz into 2.4 pF from each corner's model and from the thd testbench on the same "
+        "views, both printed by the model testbench. The row model_thd_agreement judges the typical corner alone.",
+        "",
+        "| Corner | model (dBc) | transistors (dBc) | difference (dB) |",
+        "|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        figures = thd_runs[corner]
+        lines.append(f"| {corner} | {figures['thd_model_dbc']:.1f} | {figures['thd_transistor_dbc']:.1f} "
+                     f"| {figures['thd_error_db']:.2f} |")
     out.write_text("\n".join(lines) + "\n")
 
     data = ROOT / "build" / "yield"
@@ -157,8 +183,10 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc" / "yield.md"))
     args = parser.parse_args(argv)
     try:
-        record(spreads(), parameters(), Path(args.out))
-    except (RecordError, model.ParameterError, OSError) as error:
+        table = spreads()
+        fitted, thd_runs = parameters()
+        record(table, fitted, thd_runs, Path(args.out))
+    except (RecordError, FigureError, model.ParameterError, OSError) as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.out}")

@@ -221,3 +221,17 @@ def test_a_step_against_the_slope_is_a_carry_of_more_than_one_lsb():
 def test_garbled_code_outputs_fail(out):
     with pytest.raises(model_bench.BenchError):
         model_bench.lsb_and_carry(out)
+
+
+@pytest.mark.parametrize("corner, corners, wanted", [
+    ("tt", "tt", True), ("ss_cold", "tt", False), ("ss_cold", "all", True), ("ss_hot", "tt,ss_hot", True),
+    ("ff_cold", "tt, ss_hot", False),
+])
+def test_transistor_thd_runs_at_the_named_corners(corner, corners, wanted):
+    assert model_bench.thd_wanted(corner, corners) is wanted
+
+
+@pytest.mark.parametrize("corners", ["", " , "])
+def test_no_thd_corner_fails(corners):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.thd_wanted("tt", corners)
