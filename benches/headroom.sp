@@ -32,7 +32,7 @@ cload out 0 {cload}
 * Extraction renumbers the devices of cc_ota, so their operating points cannot be read by name.
 * Each replica has the schematic size and sits at the same gate, drain and source voltages.
 ed1 d1 0 xdut.xcore.tl 0 1
-eg1 g1 0 xdut.xcore.inn 0 1
+eg1 g1 0 xdut.inn 0 1
 ed2 d2 0 xdut.xcore.tr 0 1
 eg2 g2 0 xdut.xcore.inp 0 1
 es s 0 xdut.xcore.xota.tail 0 1
