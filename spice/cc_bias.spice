@@ -3,17 +3,40 @@
 .subckt cc_bias vdd vss iref vbn vbd
 
 * gate link from the iref pad to the diode, a few squares of poly
-xlink iref vbn sky130_fd_pr__res_generic_po w=0.5 l=1
+xlink iref nir sky130_fd_pr__res_generic_po w=0.5 l=1
 
-* tail unit, the ota tail is eight of these
+* delta-vgs cell
+* wide and long for near weak inversion at 10 ua, so the cell current follows kT/q
+xdiode nir nir vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* eight diode units on one source resistor, ln(8 iref / i) near 4.2 at 1.25 ua
+xwide1 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xwide2 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xwide3 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xwide4 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xwide5 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xwide6 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xwide7 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xwide8 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* about 110 kohm, 0.14 v at 1.25 ua
+xrcell cell_source vss vss sky130_fd_pr__res_high_po_0p35 l=100
+
+* cell current into the tail diode, 1:8
+* long l for ratio matching
+xpcell pcell pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptail1 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptail2 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptail3 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptail4 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptail5 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptail6 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptail7 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xptail8 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail unit, the ota tail is eight of these and each level-shift sink half of one
 xtail vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 
-* four tail units in series, about 2.4 uA for the dac reference
-* a narrow copy loses 18 % at ss and -40 C, the series stack holds its ratio within 2 %
-xcopy1 pgate vbn stack1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
-xcopy2 stack1 vbn stack2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
-xcopy3 stack2 vbn stack3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
-xcopy4 stack3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+* iref into the dac reference, a copy of the iref diode
+xcopy pgate nir vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * long l, strong inversion for ratio matching, vov kept near 0.25 V for headroom at 1.71 V
 xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -39,8 +62,8 @@ xbottom7 mid vbd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps
 
 * wire estimates
 cw_pgate pgate vss 2f
-cw_stack1 stack1 vss 2f
-cw_stack2 stack2 vss 2f
-cw_stack3 stack3 vss 2f
+cw_nir nir vss 3f
+cw_pcell pcell vss 3f
+cw_cell_source cell_source vss 2f
 cw_mid mid vss 3f
 .ends cc_bias
