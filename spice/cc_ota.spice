@@ -40,9 +40,11 @@ xsl gl vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 xsr gr vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * nmos mirror
-* strong inversion, gm/id near 5, long l for flicker
-xn7 nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/id near 7.5, where vgs at the mirror current hardly moves with temperature. nd then moves
+* about 20 mv from -40 to 85 C, so the vds differences of p5 against p6 and of n7 against n8
+* hardly move the offset once the code is held. long l for flicker
+xn7 nd nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * matches n7
-xn8 out nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn8 out nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends cc_ota
