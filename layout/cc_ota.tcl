@@ -16,7 +16,7 @@ set placement(mirror_right) {
 }
 set centroid(mirror_right) common
 
-# nmos mirror: A is N7 (diode, nd), B is N8 (out). each is split into two fingers of 4 um, because
+# nmos mirror: A is N7 (diode, nd), B is N8 (out). each is split into two fingers of 3.5 um, because
 # one finger apiece cannot share a centroid
 set placement(mirror_nmos) {
     {D A B B A D}
@@ -29,11 +29,12 @@ set placement(tail) {
 }
 set centroid(tail) none
 
-# level-shift sinks: L is xsl (gl), R is xsr (gr)
+# level-shift sinks, each a stack of two tail units of two fingers: L and M are the upper and
+# lower device of xsl (gl), R and S those of xsr (gr)
 set placement(shift) {
-    {L R}
+    {L R M S S M R L}
 }
-set centroid(shift) none
+set centroid(shift) common
 
 # terminals of each symbol: gate drain source. pmos dummies sit wholly on vdd, the one net their
 # well lets them share
@@ -42,13 +43,13 @@ set terminals(mirror_left)  {A {gl tl vdd} B {gl nd vdd} D {vdd vdd vdd}}
 set terminals(mirror_right) {A {gr tr vdd} B {gr out vdd} D {vdd vdd vdd}}
 set terminals(mirror_nmos)  {A {nd nd vss} B {nd out vss} D {vss vss vss}}
 set terminals(tail)         {T {vbn tail vss}}
-set terminals(shift)        {L {vbn gl vss} R {vbn gr vss}}
+set terminals(shift)        {L {vbn gl shift_left} M {vbn shift_left vss} R {vbn gr shift_right} S {vbn shift_right vss}}
 
 # unit device of each group: generator, finger width, length
 set unit(pair)         {nfet_01v8_lvt 10 0.5}
 set unit(mirror_left)  {pfet_01v8 6 0.5}
 set unit(mirror_right) {pfet_01v8 6 0.5}
-set unit(mirror_nmos)  {nfet_01v8 4 1.5}
+set unit(mirror_nmos)  {nfet_01v8 3.5 1.25}
 set unit(tail)         {nfet_01v8 8 0.5}
 set unit(shift)        {nfet_01v8 8 0.5}
 
@@ -58,7 +59,7 @@ set nmos_bands {{mirror_nmos shift} {tail pair}}
 
 # channel lines from left to right. tracks follow the same order, which keeps tl away from tr and
 # gl away from gr, because their coupling acts differentially on the mirror poles
-set nets {nd vss tl gl vdd gr tail tr inn inp vbn out}
+set nets {nd vss tl gl shift_left vdd shift_right gr tail tr inn inp vbn out}
 set ports {vdd vss inp inn out vbn tl tr}
 
 set track_pitch 0.8

@@ -34,17 +34,22 @@ xrr tr gr vss sky130_fd_pr__res_high_po_0p35 l=67
 xcl tl gl sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * same as xcl
 xcr tr gr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* half a tail unit, 5 ua
-xsl gl vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* two tail units in series, about 5 ua
+* eight times the area of half a unit at the same current, which quarters the sinks' share of the
+* offset, and the stack keeps the ratio to the bias diode at every corner
+xsl gl vbn shift_left vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+xsl_bottom shift_left vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 * same as xsl
-xsr gr vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsr gr vbn shift_right vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+xsr_bottom shift_right vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 
 * nmos mirror
 * gm/id near 7.5, where vgs at the mirror current hardly moves with temperature. nd then moves
 * about 20 mv from -40 to 85 C, so the vds differences of p5 against p6 and of n7 against n8
-* hardly move the offset once the code is held. long l for flicker
-xn7 nd nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* hardly move the offset once the code is held. l = 1.25 keeps the nd pole clear of the phase
+* margin at ss_cold with low resistors and capacitors
+xn7 nd nd vss vss sky130_fd_pr__nfet_01v8 w=7 l=1.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * matches n7
-xn8 out nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn8 out nd vss vss sky130_fd_pr__nfet_01v8 w=7 l=1.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 .ends cc_ota
