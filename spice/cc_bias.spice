@@ -32,7 +32,7 @@ xptail6 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xptail7 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xptail8 vbn pcell vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail unit, the ota tail is eight of these and each level-shift sink half of one
+* tail unit, the ota tail is eight of these and each level-shift sink two in series
 xtail vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 
 * iref into the dac reference, a copy of the iref diode

@@ -35,8 +35,8 @@ xcl tl gl sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * same as xcl
 xcr tr gr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * two tail units in series, about 5 ua
-* eight times the area of half a unit at the same current, which quarters the sinks' share of the
-* offset, and the stack keeps the ratio to the bias diode at every corner
+* four times the area of half a unit at the same current, which more than halves the sinks' share
+* of the offset, and a stack of the diode's own unit follows it over process and temperature
 xsl gl vbn shift_left vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 xsl_bottom shift_left vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 * same as xsl
