@@ -15,8 +15,10 @@ vtail tail_bias 0 0.3
 vsense tail_bias tail_drain 0
 xm9 tail_drain vbn 0 0 sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 vsink sink_drain 0 0.6
-xsl sink_drain vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsr sink_drain vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsl sink_drain vbn shift_left 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+xsl_bottom shift_left vbn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+xsr sink_drain vbn shift_right 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+xsr_bottom shift_right vbn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 
 .control
 set num_threads=1

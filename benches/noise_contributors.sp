@@ -42,7 +42,7 @@ echo "noise_uvrms = $&noise_uvrms"
 * Devices are read by name, so this deck runs on the schematic alone.
 let total = onoise_total^2
 let listed = 0
-foreach device xota.xm1.msky130_fd_pr__nfet_01v8_lvt xota.xm2.msky130_fd_pr__nfet_01v8_lvt xota.xm9.msky130_fd_pr__nfet_01v8 xota.xp3.msky130_fd_pr__pfet_01v8 xota.xp4.msky130_fd_pr__pfet_01v8 xota.xp5.msky130_fd_pr__pfet_01v8 xota.xp6.msky130_fd_pr__pfet_01v8 xota.xn7.msky130_fd_pr__nfet_01v8 xota.xn8.msky130_fd_pr__nfet_01v8 xota.xsl.msky130_fd_pr__nfet_01v8 xota.xsr.msky130_fd_pr__nfet_01v8 xsw.xs1n.msky130_fd_pr__nfet_01v8_lvt xsw.xs1p.msky130_fd_pr__pfet_01v8_lvt xsw.xs3n.msky130_fd_pr__nfet_01v8_lvt xsw.xs3p.msky130_fd_pr__pfet_01v8_lvt
+foreach device xota.xm1.msky130_fd_pr__nfet_01v8_lvt xota.xm2.msky130_fd_pr__nfet_01v8_lvt xota.xm9.msky130_fd_pr__nfet_01v8 xota.xp3.msky130_fd_pr__pfet_01v8 xota.xp4.msky130_fd_pr__pfet_01v8 xota.xp5.msky130_fd_pr__pfet_01v8 xota.xp6.msky130_fd_pr__pfet_01v8 xota.xn7.msky130_fd_pr__nfet_01v8 xota.xn8.msky130_fd_pr__nfet_01v8 xota.xsl.msky130_fd_pr__nfet_01v8 xota.xsr.msky130_fd_pr__nfet_01v8 xota.xsl_bottom.msky130_fd_pr__nfet_01v8 xota.xsr_bottom.msky130_fd_pr__nfet_01v8 xsw.xs1n.msky130_fd_pr__nfet_01v8_lvt xsw.xs1p.msky130_fd_pr__pfet_01v8_lvt xsw.xs3n.msky130_fd_pr__nfet_01v8_lvt xsw.xs3p.msky130_fd_pr__pfet_01v8_lvt
   let part = onoise_total.m.xdut.$device^2
   let listed = listed + part
   let share = 100 * part / total

@@ -17,8 +17,8 @@ xwide5 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 
 xwide6 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xwide7 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xwide8 pcell nir cell_source vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-* about 110 kohm, 0.14 v at 1.25 ua
-xrcell cell_source vss vss sky130_fd_pr__res_high_po_0p35 l=100
+* about 108 kohm, 0.13 v at 1.25 ua, for a 74 ua tail at tt and 27 C
+xrcell cell_source vss vss sky130_fd_pr__res_high_po_0p35 l=107
 
 * cell current into the tail diode, 1:8
 * long l for ratio matching
