@@ -61,6 +61,44 @@ first cut.
   unit gates fed by about 2 µA, so the DAC current reaches 99 % only 5.8 µs after the ramp. Fix in the
   system testbench: enable at 9.05 µs, 8 µs after the ramp ends. The datasheet states the wait.
 
+## Trim held over temperature
+
+Runs here are benches of `signoff/catcal_ota.toml` with cc_ota and cc_trimdac extracted and cc_bias
+schematic, at tt unless a corner is named.
+
+- **Held trim drifted with gm1 held.** With the tail following temperature, the error at code 32
+  moved by −0.37 and +0.47 mV at −40 and 85 °C (schematic). N7's Vgs moved nd 80 mV against out, so
+  P5 and P6, and N7 and N8, ran at different Vds. Fix: N7 and N8 at w = 7, l = 1.25 (gm/ID about
+  7.5). nd now moves about 20 mV and the drift at code 32 is −0.05 and +0.06 mV.
+- **First ΔVgs/R cell tracked too weakly.** With 2.5 µA, K = 6 and w = 40, l = 1 units the tail went
+  only as T^0.5, and the LSB rose 4.0 % from 27 to 85 °C. The log term was too small and the 10 µA
+  diode ran in moderate inversion. Fix: K = 8 with w = 80, l = 1 units at 1.25 µA (L = ln(K·iref/I)
+  about 4.2), which gives +3.2 %.
+- **Supply current 29.7 µA higher with an 80 µA tail.** The tail drawn by the first cut was 74 µA,
+  and every extra microampere of tail is drawn again through the mirrors. Fix: the cell's resistor
+  sets 74 µA at tt, and the supply current rises by 19.2 µA (cell, vbn branch and the larger DAC
+  reference copy).
+- **PMOS mirrors could not take a smaller share of the offset.** They carry about 70 % of the
+  untrimmed offset's variance (1.6 mV σ each, against 1.23 mV for the pair). Longer mirrors lower
+  their share as 1/L, but each 0.1 µm of PMOS length costs about 3° of phase margin at ff_cold,
+  because the tl and tr poles fall faster. P3 to P6 at 24/1 gave 46.1° and 48.9° at ff_cold and
+  ss_cold, 24/0.75 gave 51.7° and 53.6°, and 16/0.6 or 20/0.6 gave 53.9° and 54.7°, each against
+  55°. Widths of 16 to 28 µm at l = 0.5 moved the margin by less than 1.3°. Not taken. The sinks'
+  share fell from 0.65 to 0.26 mV σ with each sink made of two tail units in series.
+
+## Repairs of the testbenches
+
+- **ota_gain misses 40 dB at ss_hot once the DAC's current flows.** The gain testbench used to leave
+  tl and tr without the DAC's common-mode current. With cc_trimdac at code 32 in the testbench,
+  about 49 µA instead of 40 µA runs through the output mirrors and adds nothing to gm, so the gain
+  fell from 41.2 to 39.5 dB at ss_hot with the first-cut cc_ota.
+- **Headroom testbench singular at the split inn net.** Once catcal_ota wraps catcal_ota_core, the
+  shared inn net belongs to the top level. Fix: the testbench probes `xdut.inn`.
+- **DAC dummies read as two devices each by the centroid check.** Their middle node was tied to vss,
+  so the pitch came out at 1.3 µm. Fix: the pitch is taken from the working units only.
+- **No `sta::cmd_corner` in this OpenROAD.** Its timer uses scenes. Fix: the flow script asks for
+  `sta::design_power [sta::cmd_scene]`.
+
 ## Drawn core
 
 Runs here are `signoff run signoff/cc_ota.toml`, `signoff run signoff/cc_trimdac.toml` and benches of
