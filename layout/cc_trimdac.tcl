@@ -1,38 +1,76 @@
-# rows from top to bottom; 0 to 5 are the bits, H the half unit, D a dummy tied to vss
+# rows from top to bottom; 0 to 5 are the bits, H the half unit, D a dummy tied to vss.
+# bit 5 alternates between the columns, the others sit in pairs of rows mirrored about the centre
 set placement(units) {
-    {D D D D D D}
-    {D 5 3 5 4 D}
-    {D 4 5 4 5 D}
-    {D 5 4 5 3 D}
-    {D 2 5 4 5 D}
-    {D 5 3 5 4 D}
-    {D 4 5 3 5 D}
-    {D 5 4 5 2 D}
-    {D 5 1 H 5 D}
-    {D 5 0 1 5 D}
-    {D 2 5 4 5 D}
-    {D 5 3 5 4 D}
-    {D 4 5 3 5 D}
-    {D 5 4 5 2 D}
-    {D 3 5 4 5 D}
-    {D 5 4 5 4 D}
-    {D 4 5 3 5 D}
-    {D D D D D D}
+    {D D}
+    {4 5}
+    {5 3}
+    {4 5}
+    {5 2}
+    {4 5}
+    {5 3}
+    {4 5}
+    {5 4}
+    {3 5}
+    {5 4}
+    {2 5}
+    {5 4}
+    {3 5}
+    {5 4}
+    {1 5}
+    {5 0}
+    {H 5}
+    {5 1}
+    {4 5}
+    {5 3}
+    {4 5}
+    {5 2}
+    {4 5}
+    {5 3}
+    {4 5}
+    {5 4}
+    {3 5}
+    {5 4}
+    {2 5}
+    {5 4}
+    {3 5}
+    {5 4}
+    {D D}
 }
 set centroid(units) centred
+
+# terminals of each symbol: gate drain source
+set terminals(units) {
+    0 {vbd bit0 vss} 1 {vbd bit1 vss} 2 {vbd bit2 vss} 3 {vbd bit3 vss}
+    4 {vbd bit4 vss} 5 {vbd bit5 vss} H {vbd bit_half vss} D {vss vss vss}
+}
 
 set symbols {0 1 2 3 4 5 H}
 set controls {c0 c1 c2 c3 c4 c5 half}
 set ports {vdd vss vbd c0 c1 c2 c3 c4 c5 half tl tr}
 
-# slot pitch and the unit's place inside its slot (um)
-set pitch_x 23.4
-set pitch_y 6.4
-set unit_x 11.7
-set top_y 4.5
-set bottom_y 1.9
-set track_y0 0.5
-set track_step 0.8
+# unit: nfet_05v0_nvt w 0.42 l 20, drawn flat so that the gate poly runs through each column
+set unit_l 20.0
+set unit_w 0.42
+set diff_end [expr {$unit_l / 2 + 0.29}]
+set contact_x [expr {$unit_l / 2 + 0.145}]
+
+# column centres, with a substrate tap between the two sources (LU.2 keeps every channel within 15 um of a tap)
+set tap_gap 0.4
+set tap_width 0.6
+set column_a 0.0
+set column_b [expr {2 * $diff_end + 2 * $tap_gap + $tap_width}]
+set middle_tap_x1 [expr {$diff_end + $tap_gap}]
+set middle_tap_x2 [expr {$middle_tap_x1 + $tap_width}]
+
+# rows: bottom dummy at 0, a gap for the vbd contact, then the units at 1 um, then the top dummy
+set row_pitch 1.0
+set first_unit_y 1.3
+set dummy_gap 1.3
+
+# bit lines beside the drains, one track a symbol on each side
+set bus_offset 0.75
+set bus_step 0.6
+set exit_step 0.8
 
 # box values sets in lambda but reads in internal units, so boxes are set in microns
 proc at {x1 y1 x2 y2} {
@@ -64,6 +102,11 @@ proc label_port {name layer x1 y1 x2 y2} {
     port make [expr {[lsearch $ports $name] + 1}]
 }
 
+proc label_net {name layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
 # one cell per device kind, then copies with the device's centre where asked
 proc device {kind generator args} {
     global cell
@@ -82,143 +125,187 @@ proc place {kind x y} {
     getcell $cell($kind) child 0 0
 }
 
+# one unit, channel centred on x y, with a contacted pad at each end
+proc unit {x y} {
+    global unit_l unit_w diff_end contact_x
+    set half_l [expr {$unit_l / 2}]
+    set half_w [expr {$unit_w / 2}]
+    rect mvnnfet [expr {$x - $half_l}] [expr {$y - $half_w}] [expr {$x + $half_l}] [expr {$y + $half_w}]
+    rect poly [expr {$x - $half_l}] [expr {$y + $half_w}] [expr {$x + $half_l}] [expr {$y + 0.34}]
+    rect poly [expr {$x - $half_l}] [expr {$y - 0.34}] [expr {$x + $half_l}] [expr {$y - $half_w}]
+    foreach side {-1 1} {
+        set inner [expr {$x + $side * $half_l}]
+        set outer [expr {$x + $side * $diff_end}]
+        rect mvndiff [expr {min($inner, $outer)}] [expr {$y - $half_w}] [expr {max($inner, $outer)}] [expr {$y + $half_w}]
+        set centre [expr {$x + $side * $contact_x}]
+        rect mvndiffc [expr {$centre - 0.085}] [expr {$y - 0.15}] [expr {$centre + 0.085}] [expr {$y + 0.15}]
+        rect locali [expr {$centre - 0.085}] [expr {$y - 0.23}] [expr {$centre + 0.085}] [expr {$y + 0.23}]
+        rect viali [expr {$centre - 0.085}] [expr {$y - 0.15}] [expr {$centre + 0.085}] [expr {$y + 0.15}]
+        rect metal1 [expr {$centre - 0.115}] [expr {$y - 0.21}] [expr {$centre + 0.115}] [expr {$y + 0.21}]
+    }
+}
+
+# contacted poly strip across a column's gate, and its metal1
+proc gate_contact {x y1 y2} {
+    global unit_l
+    set half [expr {$unit_l / 2 - 0.2}]
+    rect poly [expr {$x - $unit_l / 2}] [expr {$y1 - 0.08}] [expr {$x + $unit_l / 2}] [expr {$y2 + 0.08}]
+    rect polycont [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect locali [expr {$x - $half - 0.08}] $y1 [expr {$x + $half + 0.08}] $y2
+    rect viali [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect metal1 [expr {$x - $half - 0.08}] [expr {$y1 - 0.05}] [expr {$x + $half + 0.08}] [expr {$y2 + 0.05}]
+}
+
+# vertical or horizontal substrate tap with its contact strip and metal1
+proc tap {x1 y1 x2 y2} {
+    rect mvpsd $x1 $y1 $x2 $y2
+    if {$x2 - $x1 < $y2 - $y1} {
+        set middle [expr {($x1 + $x2) / 2}]
+        rect mvpsc [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
+        rect locali [expr {$middle - 0.085}] [expr {$y1 + 0.12}] [expr {$middle + 0.085}] [expr {$y2 - 0.12}]
+        rect viali [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
+    } else {
+        set middle [expr {($y1 + $y2) / 2}]
+        rect mvpsc [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
+        rect locali [expr {$x1 + 0.12}] [expr {$middle - 0.085}] [expr {$x2 - 0.12}] [expr {$middle + 0.085}]
+        rect viali [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
+    }
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
 file delete -force cc_trimdac.mag cc_trimdac.gds
 load cc_trimdac -force
 select top cell
 edit
 
-device unit sky130_fd_pr__nfet_01v8 w 0.5 l 20 nf 1 guard 0
 device switch sky130_fd_pr__nfet_01v8_lvt w 0.42 l 0.15 nf 1 guard 0
 device inverter_n sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0
 device inverter_p sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1
 
 set rows [llength $placement(units)]
 set columns [llength [lindex $placement(units) 0]]
-set array_width [expr {$columns * $pitch_x}]
-set array_height [expr {$rows * $pitch_y}]
+set column_x [list $column_a $column_b]
+set drain_side {-1 1}
 
-# unit terminals, relative to a device centre
-set pad_inner 10.03
-set pad_outer 10.26
-set pad_half 0.25
-set strip_inner 0.41
-set strip_outer 0.64
-set strip_end 9.98
+# row heights, top row first
+set unit_rows [expr {$rows - 2}]
+set row_y [list [expr {$first_unit_y + ($unit_rows - 1) * $row_pitch + $dummy_gap}]]
+for {set row 1} {$row <= $unit_rows} {incr row} {
+    lappend row_y [expr {$first_unit_y + ($unit_rows - $row) * $row_pitch}]
+}
+lappend row_y 0.0
+set top_unit_y [lindex $row_y 1]
+set top_dummy_y [lindex $row_y 0]
 
-# bus zone and steering columns right of the array
-set ring_gap 2.0
-set ring_width 1.0
-set bus_x0 [expr {$array_width + 0.5 + $ring_gap + $ring_width + 2.1}]
-set bus_step 0.8
-set column_x0 [expr {$bus_x0 + 6 * $bus_step + 5.2}]
-set column_step 5.0
+# bit track of each symbol on each side
+proc track {side index} {
+    global column_x drain_side contact_x bus_offset bus_step
+    set column [lsearch $drain_side $side]
+    set pad [expr {[lindex $column_x $column] + $side * ($contact_x + 0.115)}]
+    return [expr {$pad + $side * ($bus_offset + $index * $bus_step)}]
+}
 
-# unit array
-set lowest_track [dict create]
+# units, and each drain out to its track
+set lowest [dict create]
 for {set row 0} {$row < $rows} {incr row} {
-    set y0 [expr {($rows - 1 - $row) * $pitch_y}]
-    set top [expr {$y0 + $top_y}]
-    set bottom [expr {$y0 + $bottom_y}]
-    set used {}
+    set y [lindex $row_y $row]
     for {set column 0} {$column < $columns} {incr column} {
         set symbol [lindex $placement(units) $row $column]
-        set x0 [expr {$column * $pitch_x}]
-        set centre [expr {$x0 + $unit_x}]
-        set left_pad [expr {$centre - ($pad_inner + $pad_outer) / 2}]
-        set right_edge [expr {$centre + $pad_outer}]
-        place unit $centre $top
-        place unit $centre $bottom
-
-        # source of the lower device to the column's vss rail, the middle node on the right
-        rect metal1 [expr {$x0 + 0.3}] [expr {$bottom - $pad_half}] [expr {$centre - $pad_inner}] [expr {$bottom + $pad_half}]
-        rect metal1 [expr {$centre + $pad_inner}] [expr {$top - $pad_half}] [expr {$right_edge + 0.64}] [expr {$top + $pad_half}]
-        rect metal1 [expr {$centre + $pad_inner}] [expr {$bottom - $pad_half}] [expr {$right_edge + 0.64}] [expr {$bottom + $pad_half}]
-        rect metal1 [expr {$right_edge + 0.34}] [expr {$bottom - $pad_half}] [expr {$right_edge + 0.64}] [expr {$top + $pad_half}]
-
+        set x [lindex $column_x $column]
+        set side [lindex $drain_side $column]
+        set pad [expr {$x + $side * $contact_x}]
+        unit $x $y
         if {$symbol eq "D"} {
-            # every terminal on vss, so that LVS drops the dummy
-            set gate_end [expr {$centre - $strip_end + 0.05}]
-            rect metal1 [expr {$x0 + 0.3}] [expr {$top - $pad_half}] [expr {$centre - $pad_inner}] [expr {$top + $pad_half}]
-            rect metal1 [expr {$x0 + 0.3}] [expr {$top - $strip_outer}] $gate_end [expr {$top - $strip_inner}]
-            rect metal1 [expr {$x0 + 0.3}] [expr {$bottom + $strip_inner}] $gate_end [expr {$bottom + $strip_outer}]
-            rect metal1 [expr {$right_edge + 0.34}] [expr {$bottom + 1.05}] [expr {$x0 + $pitch_x + 0.3}] [expr {$bottom + 1.35}]
             continue
         }
-
-        # gates to the vbd rail
-        via via1 $centre [expr {$top - ($strip_inner + $strip_outer) / 2}]
-        via via1 $centre [expr {$bottom + ($strip_inner + $strip_outer) / 2}]
-
-        # drain of the upper device to its bit track
         set index [lsearch $symbols $symbol]
-        set track [expr {$y0 + $track_y0 + $index * $track_step}]
-        via via1 $left_pad $top
-        set low [expr {min($top, $track) - 0.15}]
-        set high [expr {max($top, $track) + 0.15}]
-        rect metal2 [expr {$left_pad - 0.15}] $low [expr {$left_pad + 0.15}] $high
-        via via2 $left_pad $track
-        if {$index ni $used} {lappend used $index}
-    }
-
-    # one track a symbol in this row, out to its bus
-    foreach index $used {
-        set track [expr {$y0 + $track_y0 + $index * $track_step}]
-        set bus [expr {$bus_x0 + $index * $bus_step}]
-        rect metal3 1.2 [expr {$track - 0.2}] [expr {$bus + 0.2}] [expr {$track + 0.2}]
-        via via2 $bus $track
-        if {![dict exists $lowest_track $index] || $track < [dict get $lowest_track $index]} {
-            dict set lowest_track $index $track
+        set track [track $side $index]
+        rect metal1 [expr {min($pad, $track) - 0.16}] [expr {$y - 0.15}] [expr {max($pad, $track) + 0.16}] [expr {$y + 0.15}]
+        via via1 $track $y
+        set key "$side $index"
+        if {![dict exists $lowest $key] || $y < [dict get $lowest $key]} {
+            dict set lowest $key $y
         }
     }
 }
 
-# vss rails over substrate taps, one left of every column and one closing the array
-# the taps keep every unit's diffusion within the 15 um latch-up distance
-for {set column 0} {$column <= $columns} {incr column} {
-    set x0 [expr {$column * $pitch_x}]
-    set y1 [expr {-$ring_gap - 0.5}]
-    set y2 [expr {$array_height + $ring_gap + 0.5}]
-    rect psd [expr {$x0 - 0.05}] $y1 [expr {$x0 + 0.55}] $y2
-    rect locali [expr {$x0 + 0.05}] $y1 [expr {$x0 + 0.45}] $y2
-    rect metal1 $x0 $y1 [expr {$x0 + 0.5}] $y2
-    rect psc [expr {$x0 + 0.165}] $y1 [expr {$x0 + 0.335}] $y2
-    rect mcon [expr {$x0 + 0.165}] $y1 [expr {$x0 + 0.335}] $y2
+# gate poly through each column, contacted in the gap above the bottom dummy
+set vbd_y1 0.68
+set vbd_y2 0.85
+set vbd_y [expr {($vbd_y1 + $vbd_y2) / 2}]
+foreach x $column_x {
+    gate_contact $x $vbd_y1 $vbd_y2
+    for {set row 1} {$row < $unit_rows} {incr row} {
+        set upper [lindex $row_y $row]
+        set lower [lindex $row_y [expr {$row + 1}]]
+        rect poly [expr {$x - $unit_l / 2}] [expr {$lower + 0.3}] [expr {$x + $unit_l / 2}] [expr {$upper - 0.3}]
+    }
+    rect poly [expr {$x - $unit_l / 2}] [expr {$vbd_y2}] [expr {$x + $unit_l / 2}] [expr {$first_unit_y - 0.3}]
+    via via1 $x $vbd_y
 }
 
-# vbd rails, joined below the array and brought out on the left
-for {set column 0} {$column < $columns} {incr column} {
-    set x [expr {$column * $pitch_x + $unit_x}]
-    rect metal2 [expr {$x - 0.15}] -1.5 [expr {$x + 0.15}] $array_height
+# dummies: gates contacted outside the array, drains down or up to the vss strips
+set bottom_strip_y [expr {-0.75}]
+set top_strip_y [expr {$top_dummy_y + 0.58}]
+foreach x $column_x side $drain_side {
+    gate_contact $x $bottom_strip_y [expr {$bottom_strip_y + 0.17}]
+    gate_contact $x $top_strip_y [expr {$top_strip_y + 0.17}]
+    rect poly [expr {$x - $unit_l / 2}] [expr {$bottom_strip_y + 0.17}] [expr {$x + $unit_l / 2}] -0.3
+    rect poly [expr {$x - $unit_l / 2}] [expr {$top_dummy_y + 0.3}] [expr {$x + $unit_l / 2}] $top_strip_y
+    set pad [expr {$x + $side * $contact_x}]
+    rect metal1 [expr {$pad - 0.115}] [expr {$bottom_strip_y - 0.05}] [expr {$pad + 0.115}] 0.0
+    rect metal1 [expr {$pad - 0.115}] $top_dummy_y [expr {$pad + 0.115}] [expr {$top_strip_y + 0.22}]
 }
-rect metal2 [expr {-$ring_gap - $ring_width - 2.0}] -1.5 [expr {($columns - 1) * $pitch_x + $unit_x + 0.15}] -1.0
 
-# substrate guard ring
-set ring_x1 [expr {-$ring_gap - $ring_width}]
-set ring_y1 $ring_x1
-set ring_x2 [expr {$array_width + 0.5 + $ring_gap + $ring_width}]
-set ring_y2 [expr {$array_height + $ring_gap + $ring_width}]
-set sides [list \
-    [list $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring_width}]] \
-    [list $ring_x1 [expr {$ring_y2 - $ring_width}] $ring_x2 $ring_y2] \
-    [list $ring_x1 $ring_y1 [expr {$ring_x1 + $ring_width}] $ring_y2] \
-    [list [expr {$ring_x2 - $ring_width}] $ring_y1 $ring_x2 $ring_y2]]
-foreach side $sides {
-    lassign $side x1 y1 x2 y2
-    rect psd $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+# substrate taps: a ring and a column between the sources, all on vss
+set left_tap_x2 [expr {[track -1 6] - 0.16 - 0.6}]
+set left_tap_x1 [expr {$left_tap_x2 - $tap_width}]
+set right_tap_x1 [expr {[track 1 6] + 0.16 + 0.6}]
+set right_tap_x2 [expr {$right_tap_x1 + $tap_width}]
+set bottom_tap_y2 [expr {$bottom_strip_y - 0.45}]
+set bottom_tap_y1 [expr {$bottom_tap_y2 - $tap_width}]
+set top_tap_y1 [expr {$top_strip_y + 0.62}]
+set top_tap_y2 [expr {$top_tap_y1 + $tap_width}]
+tap $left_tap_x1 $bottom_tap_y1 $right_tap_x2 $bottom_tap_y2
+tap $left_tap_x1 $top_tap_y1 $right_tap_x2 $top_tap_y2
+tap $left_tap_x1 $bottom_tap_y1 $left_tap_x2 $top_tap_y2
+tap $right_tap_x1 $bottom_tap_y1 $right_tap_x2 $top_tap_y2
+tap $middle_tap_x1 $bottom_tap_y1 $middle_tap_x2 $top_tap_y2
+
+# vss in metal1: the sources, the middle tap and the strips above and below the array
+set source_x1 [expr {$column_a + $contact_x - 0.115}]
+set source_x2 [expr {$column_b - $contact_x + 0.115}]
+rect metal1 $source_x1 $bottom_tap_y1 $source_x2 $top_tap_y2
+foreach {y1 y2} [list $bottom_tap_y1 [expr {$bottom_strip_y + 0.22}] [expr {$top_strip_y - 0.05}] $top_tap_y2] {
+    rect metal1 [expr {$left_tap_x1 + 0.05}] $y1 [expr {$right_tap_x2 - 0.05}] $y2
 }
-foreach side $sides {
-    lassign $side x1 y1 x2 y2
-    rect psc [expr {$x1 + 0.415}] [expr {$y1 + 0.415}] [expr {$x2 - 0.415}] [expr {$y2 - 0.415}]
+
+# vbd across both gate contacts and out on the left
+set vbd_x1 [expr {$left_tap_x1 - 1.5}]
+rect metal2 $vbd_x1 [expr {$vbd_y - 0.15}] [expr {$column_b + 0.16}] [expr {$vbd_y + 0.15}]
+
+# tracks up to their exit lines over the array; each line starts at its leftmost track
+set exit_y0 [expr {$top_tap_y2 + 1.0}]
+set exit_start [dict create]
+dict for {key y} $lowest {
+    lassign $key side index
+    set x [track $side $index]
+    set exit [expr {$exit_y0 + $index * $exit_step}]
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] $exit
+    via via2 $x $exit
+    if {![dict exists $exit_start $index] || $x < [dict get $exit_start $index]} {
+        dict set exit_start $index $x
+    }
+    set net [expr {$index == 6 ? "bit_half" : "bit$index"}]
+    label_net $net metal2 [expr {$x - 0.15}] [expr {$exit - 1.0}] [expr {$x + 0.15}] [expr {$exit - 0.6}]
 }
-foreach side $sides {
-    lassign $side x1 y1 x2 y2
-    rect mcon [expr {$x1 + 0.415}] [expr {$y1 + 0.415}] [expr {$x2 - 0.415}] [expr {$y2 - 0.415}]
-}
+
+# steering sits right of the array, clear of the thick-oxide region
+set column_step 5.0
+set column_x0 [expr {$right_tap_x2 + 5.0}]
 
 # steering columns: switch to tl (tr for the half unit), switch to tr (vdd), inverter
-set switch_a_y [expr {$array_height + 1.3}]
+set switch_a_y [expr {$exit_y0 - 2.0}]
 set line_tl [expr {$switch_a_y - 1.6}]
 set switch_b_y [expr {$switch_a_y - 3.2}]
 set line_tr [expr {$switch_a_y - 4.8}]
@@ -227,7 +314,6 @@ set line_vss [expr {$switch_a_y - 8.0}]
 set inverter_p_y [expr {$switch_a_y - 10.5}]
 set line_vdd [expr {$switch_a_y - 12.9}]
 set port_y [expr {$switch_a_y - 14.5}]
-set exit_y0 [expr {$switch_a_y + 2.0}]
 
 set small_pad_inner 0.105
 set small_pad_half 0.21
@@ -246,12 +332,9 @@ foreach index {0 1 2 3 4 5 6} control $controls {
     place inverter_n $x $inverter_n_y
     place inverter_p $x $inverter_p_y
 
-    # bit: from its bus over the top to both switches
-    set exit [expr {$exit_y0 + $index * $bus_step}]
-    set bus [expr {$bus_x0 + $index * $bus_step}]
-    rect metal2 [expr {$bus - 0.15}] [dict get $lowest_track $index] [expr {$bus + 0.15}] $exit
-    via via2 $bus $exit
-    rect metal3 [expr {$bus - 0.2}] [expr {$exit - 0.2}] [expr {$bit_x + 0.2}] [expr {$exit + 0.2}]
+    # bit: its line over the top of the array down to both switches
+    set exit [expr {$exit_y0 + $index * $exit_step}]
+    rect metal3 [expr {[dict get $exit_start $index] - 0.2}] [expr {$exit - 0.2}] [expr {$bit_x + 0.2}] [expr {$exit + 0.2}]
     via via2 $bit_x $exit
     rect metal2 [expr {$bit_x - 0.15}] $switch_b_y [expr {$bit_x + 0.15}] $exit
     foreach y [list $switch_a_y $switch_b_y] {
@@ -328,7 +411,7 @@ set line_x2 [expr {$column_x0 + 6 * $column_step + 3.0}]
 foreach line [list $line_tl $line_tr $line_vdd] {
     rect metal3 $line_x1 [expr {$line - 0.2}] $line_x2 [expr {$line + 0.2}]
 }
-set ring_tap_x [expr {$ring_x2 - $ring_width / 2}]
+set ring_tap_x [expr {($right_tap_x1 + $right_tap_x2) / 2}]
 rect metal3 [expr {$ring_tap_x - 0.2}] [expr {$line_vss - 0.2}] $line_x2 [expr {$line_vss + 0.2}]
 via via2 $ring_tap_x $line_vss
 via via1 $ring_tap_x $line_vss
@@ -337,8 +420,7 @@ via via1 $ring_tap_x $line_vss
 set edge [expr {$line_x2 - 0.4}]
 label_port vdd metal3 $edge [expr {$line_vdd - 0.2}] $line_x2 [expr {$line_vdd + 0.2}]
 label_port vss metal3 $edge [expr {$line_vss - 0.2}] $line_x2 [expr {$line_vss + 0.2}]
-set vbd_x [expr {-$ring_gap - $ring_width - 2.0}]
-label_port vbd metal2 $vbd_x -1.5 [expr {$vbd_x + 0.4}] -1.0
+label_port vbd metal2 $vbd_x1 [expr {$vbd_y - 0.15}] [expr {$vbd_x1 + 0.4}] [expr {$vbd_y + 0.15}]
 foreach index {0 1 2 3 4 5 6} control $controls {
     set x [expr {$column_x0 + $index * $column_step}]
     label_port $control metal2 [expr {$x - 0.15}] $port_y [expr {$x + 0.15}] [expr {$port_y + 0.4}]

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Types out cc_trimdac.spice: 64 series-pair unit sinks steered by bit."""
+"""Types out cc_trimdac.spice: 63 unit sinks steered by bit, and a switched half unit."""
 from pathlib import Path
 
 INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26"
 INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42"
-UNIT = "sky130_fd_pr__nfet_01v8 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58"
+UNIT = "sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42"
 SWITCH = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42"
 CONTROLS = ["c0", "c1", "c2", "c3", "c4", "c5", "half"]
 
@@ -13,8 +13,7 @@ def units(suffix, count):
     lines = []
     for index in range(count):
         name = f"{suffix}_{index}" if count > 1 else suffix
-        lines.append(f"xtop{name} bit{suffix} vbd mid{name} vss {UNIT}")
-        lines.append(f"xbottom{name} mid{name} vbd vss vss {UNIT}")
+        lines.append(f"xunit{name} bit{suffix} vbd vss vss {UNIT}")
     return lines
 
 
@@ -38,8 +37,9 @@ def netlist():
         if bit == 5:
             lines += [
                 "* bit 5, 32 units",
-                "* Each unit is two l = 20 devices in series, strong inversion for about 0.5 % current matching.",
-                "* w = 0.5 because w = 0.42 at this length stops the ss models on a negative pclm.",
+                "* Each unit is one native thick-oxide device at the longest modelled length, for about 0.75 %",
+                "* current matching. An nfet_01v8 unit matched as well would put four times the gate capacitance",
+                "* on vbd, and the native threshold keeps vbd near 0.65 V, clear of the pmos copy at 1.71 V.",
             ]
         else:
             lines.append(f"* bit {bit}, {count} units, sized as bit 5" if count > 1 else "* bit 0, one unit, sized as bit 5")
