@@ -194,7 +194,6 @@ for {set row 1} {$row <= $unit_rows} {incr row} {
     lappend row_y [expr {$first_unit_y + ($unit_rows - $row) * $row_pitch}]
 }
 lappend row_y 0.0
-set top_unit_y [lindex $row_y 1]
 set top_dummy_y [lindex $row_y 0]
 
 # bit track of each symbol on each side
