@@ -1,7 +1,6 @@
-cc_trimdac full scale: code 63 into tl held at 1.0 V, vbd from cc_bias
+cc_trimdac full scale: code 63 into tl held at 1.0 V, vbd from the bias reference
 .include ../spice/cc_bias.spice
 .include ../spice/cc_trimdac.spice
-
 
 vdd vdd 0 {vdd}
 iref vdd iref_pin 10u
