@@ -49,7 +49,7 @@ set terminals(shift)        {L {vbn gl shift_left} M {vbn shift_left vss} R {vbn
 set unit(pair)         {nfet_01v8_lvt 10 0.5}
 set unit(mirror_left)  {pfet_01v8 6 0.5}
 set unit(mirror_right) {pfet_01v8 6 0.5}
-set unit(mirror_nmos)  {nfet_01v8 3.5 1.25}
+set unit(mirror_nmos)  {nfet_01v8 4.2 1.5}
 set unit(tail)         {nfet_01v8 8 0.5}
 set unit(shift)        {nfet_01v8 8 0.5}
 

@@ -46,10 +46,11 @@ xsr_bottom shift_right vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.
 * nmos mirror
 * gm/id near 7.5, where vgs at the mirror current hardly moves with temperature. nd then moves
 * about 20 mv from -40 to 85 C, so the vds differences of p5 against p6 and of n7 against n8
-* hardly move the offset once the code is held. l = 1.25 keeps the nd pole clear of the phase
-* margin at ss_cold with low resistors and capacitors
-xn7 nd nd vss vss sky130_fd_pr__nfet_01v8 w=7 l=1.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* hardly move the offset once the code is held. l = 1.5 holds the open-loop gain at 40 dB at ss_hot
+* with the dac's common-mode current in the output branches, and costs about 1.3 deg of phase
+* margin at ss_cold with low resistors and capacitors against l = 1.25
+xn7 nd nd vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=1.5 ad=2.436 as=2.436 pd=17.38 ps=17.38
 * matches n7
-xn8 out nd vss vss sky130_fd_pr__nfet_01v8 w=7 l=1.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xn8 out nd vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=1.5 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 .ends cc_ota
