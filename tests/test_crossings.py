@@ -63,3 +63,41 @@ def test_garbled_signoff_table_fails(tmp_path, table):
 def test_missing_table_and_unparsed_figure_fail(tmp_path):
     assert report.collect(job(tmp_path / "a", returncode=0, table=None), ROWS)["failures"]
     assert report.collect(job(tmp_path / "b", log="pm_deg = \n"), ROWS)["failures"]
+
+
+def tracking_job(tmp_path, lsb):
+    out = tmp_path / "trim.tracking"
+    for (corner, temp), value in lsb.items():
+        run = out / "spec" / "trim" / f"{corner}_cload_2p_temp_{temp:.1f}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"range_mv = 20.0\nlsb_mv = {value}\n")
+    return {"out": out, "returncode": 0}
+
+
+def full_tracking(cold, hot):
+    lsb = {}
+    for corner in report.TRACKING_CORNERS:
+        lsb.update({(corner, -40.0): cold, (corner, 27.0): 0.8, (corner, 85.0): hot})
+    return lsb
+
+
+def test_tracking_ratio_and_sign(tmp_path):
+    lsb, failures = report.tracking_figures(tracking_job(tmp_path, full_tracking(0.78, 0.84)))
+    assert failures == []
+    lines = report.tracking_lines(lsb)
+    assert lines[2] == "| tt | typical | 0.8 | -2.50 % | +5.00 % |"
+
+
+def test_tracking_with_a_missing_temperature_fails(tmp_path):
+    lsb = full_tracking(0.84, 0.78)
+    del lsb[("ff_cold", 85.0)]
+    found, failures = report.tracking_figures(tracking_job(tmp_path, lsb))
+    assert failures == [("ff_cold at 85 C", "no run left its LSB")]
+    assert report.tracking_lines(found)[4].endswith("| **failed** |")
+
+
+def test_tracking_with_a_garbled_figure_fails(tmp_path):
+    job = tracking_job(tmp_path, full_tracking(0.78, 0.84))
+    (job["out"] / "spec" / "trim" / "tt_cload_2p_temp_85.0" / "run.log").write_text("lsb_mv = \n")
+    _, failures = report.tracking_figures(job)
+    assert failures
