@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by working concrete cases through it with hand
 calculations, without simulation. A second reading of the plan and the specification added N1 to N4. The first cut changed the plan in one
 place, the level-shifted PMOS mirror of cc_ota, and that change was reviewed the same way with short
-runs (L1). The review of the first cut and of the plans for the drawn core and the model added D1 to D8. Each finding below gives the failing case,
+runs (L1). The review of the first cut and of the plans for the drawn core and the model added D1 to D8.
+The review of the drawn core and the model, and of the plan for a trim that holds over temperature,
+added E1 to E10 and P1 to P3. Each finding below gives the failing case,
 its severity, the fix taken and the test or run that covers it. A run named here is listed in the
 README with its result, or in ``signoff/pending`` while it is not met or not built.
 
@@ -158,3 +160,107 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
        and system testbenches over 10 seeds at each corner, records the spreads in doc/yield.md,
        and draws the model's yield from them.
      - ``make yield``; doc/yield.md
+   * - E1
+     - A power-up trim at 27 °C did not hold. With the code held, a +6 mV part read +1.09 mV at
+       85 °C and −0.80 mV at −40 °C, and a −15 mV part +1.55 and −2.20 mV (tt, extracted core),
+       because the tail followed iref while gm1 of the pair fell with temperature.
+     - serious
+     - cc_bias derives the tail from a ΔVgs/R cell fed by iref (eight w = 80, l = 1 devices on a
+       res_high_po source resistor beside the iref diode, 1.25 µA, ln(K·iref/I) about 4.2), so
+       the tail follows temperature and gm1 holds. N7 and N8 moved to gm/ID near 7.5, where nd
+       hardly moves with temperature, and the level-shift sinks are two tail units in series.
+       The PMOS mirrors keep their share, because every longer mirror tried cost the phase margin
+       (doc/failures.md).
+     - ``held_offset`` over 10 seeds at tt; ``make crossings`` (LSB against temperature);
+       ``bias_startup`` at every corner
+   * - E2
+     - vbd carried about 12 pF fed by 2.4 µA and settled 5.8 µs after the supply ramp. With cal_en
+       50 ns after rst_n the system testbench at ss_cold left seed 6 at 3.17 mV after trim.
+     - serious
+     - The DAC unit is one native thick-oxide nfet_05v0_nvt (w = 0.42, l = 20), which puts 1.3 pF
+       on vbd, and its reference is fed 5 µA from a 2:1 copy of iref. The system testbench raises
+       cal_en 50 ns after rst_n and reads the offset before trim in reset.
+     - ``dac_ready`` at every corner; ``offset_trimmed``, ``cal_done`` and the main rows over the
+       early-enable sequence
+   * - E3
+     - cc_trimdac was 24565 µm², 85 % of the drawn core, while its carry was 0.031 LSB against 0.25.
+     - serious
+     - One unit device a slot in two columns of 34 rows, with one dummy row at the top and at the
+       bottom, and the gate poly run through each column.
+     - the ``cc_trimdac.area_um2`` goal (at most 6000 µm²); ``dac_carry`` over 10 seeds
+   * - E4
+     - The power row read only vdd, and the controller's kit cells run from vdig.
+     - moderate
+     - power.sp adds vdig. The flow script prints the controller's own power at 10 MHz from the
+       flow's power report (``ctrl_power_uw``, no row).
+     - ``power``; ``flow``
+   * - E5
+     - ac.sp, loop_gain.sp and rejection.sp repeated the top level, dac_fullscale.sp kept its own
+       copy of the bias reference, and ota_gain.sp left tl and tr without the DAC's current.
+     - serious
+     - catcal_ota.spice holds the five blocks in ``catcal_ota_core``, whose last two ports are the
+       switches' and the OTA's side of inn. ``catcal_ota`` ties them, and the loop testbenches put
+       the Tian probe between them. dac_fullscale includes cc_bias, and ota_gain includes cc_bias
+       and cc_trimdac at code 32. With the DAC's current the gain at ss_hot fell to 39.5 dB, and
+       N7 and N8 were lengthened to 1.5 µm to hold 40 dB.
+     - ``ugb``, ``phase_margin``, ``dac_fullscale``, ``ota_gain`` (same figures at tt before and
+       after the change of the testbenches)
+   * - E6
+     - catcal/centroid.py read only the Tcl placement data, so a slip in the drawing procedures
+       passed it.
+     - moderate
+     - The check flattens and extracts the drawn cell in Magic, takes each device's position and
+       its gate, drain and source nets, and classifies it by the script's ``terminals`` table. A
+       second planted fault swaps two pair units in the drawing procedure while the data still
+       read ABBA.
+     - ``make centroid``; tests/test_centroid.py; the ``pair_typed_aabb`` and
+       ``pair_slots_swapped`` faults in signoff/cc_ota.toml
+   * - E7
+     - crossings/report.py applied the row limits itself and exited 0 when runs failed,
+       catcal/runs.py dropped an unparsed figure line, and the model testbench's worst-of-two pick
+       and LSB and carry arithmetic had no known-answer tests.
+     - moderate
+     - The report quotes each row from signoff's own spec/table.md and exits 1 on a failed run. The
+       figure reader fails on an empty or non-numeric value. The model's pick, LSB and carry are
+       functions with tests in both orders and on garbled input.
+     - tests/test_crossings.py, tests/test_runs.py, tests/test_model.py
+   * - E8
+     - THD after calibration over the 10 seeds was printed but not judged (−69.9 dBc at ss_cold,
+       seed 6).
+     - minor
+     - A project row on THD after calibration over the 10 seeds at every corner.
+     - ``thd_seeded``
+   * - E9
+     - Stale or false text: the carry "as before", 28.4 against 28.7 mV, a reach of 17.6 against
+       19.5 mV, "16 fingers a side" against 8, the controller fault's comment, slew "within 1 %"
+       at tt only, "by hand", and a trial in L1 that is recorded nowhere.
+     - minor
+     - Each text corrected from the run that made its figure. The unrecorded trial was removed.
+     - reading of README.md, doc/ and tests/faults/
+   * - E10
+     - ``make sim`` failed on a fresh clone, because its configuration simulates the drawn blocks and
+       the target did not draw them.
+     - serious
+     - Every make target builds what it uses. .ci/run runs ``make sim`` on its fresh clone before
+       ``make test``.
+     - .ci/run
+   * - P1
+     - A held-offset row with a source in series with one input tests only the pair's share of the
+       offset, and that source would stand between cc_switches and cc_ota.
+     - serious
+     - The held-offset row uses the 10 mismatch seeds of the whole buffer.
+     - ``held_offset``
+   * - P2
+     - A ±5 % tracking budget over all four corners cannot close, because the resistor corner moves
+       gm1 by ±15 to 19 %, and a ΔVgs/R cell fed by a fixed iref goes as T^0.68.
+     - serious
+     - Tracking is budgeted at a fixed process and resistor corner (±4 %), with ln(K·iref/I) ≥ 3 in
+       the cell.
+     - ``make crossings`` (LSB against temperature at tt, ss with high R, ff with low R)
+   * - P3
+     - With vbd at 3 pF the reference still needs about 1.8 µs at ss_cold, and the nominal system
+       testbench passes even with a 6 µs settling, so an early-enable row on it cannot fail.
+     - serious
+     - Early enable is judged over the 10 seeds, and the DAC current at the first compare by its
+       own testbench.
+     - ``offset_trimmed`` over 10 seeds; ``dac_ready``
