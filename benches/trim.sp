@@ -2,7 +2,9 @@ catcal_ota trim: closed-loop output at codes 0, 32 and 63
 .include ../spice/catcal_ota.spice
 
 vdd vdd 0 {vdd}
-iref vdd iref_pin 10u
+* iref_ua is swept for the reach against the reference's tolerance
+.param iref_ua=10
+iref vdd iref_pin {iref_ua*1u}
 rref vdd iref_pin 10meg
 
 * input and common mode through 1 kohm kit poly

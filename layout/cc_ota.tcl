@@ -16,7 +16,7 @@ set placement(mirror_right) {
 }
 set centroid(mirror_right) common
 
-# nmos mirror: A is N7 (diode, nd), B is N8 (out). each is split into two fingers of 3.5 um, because
+# nmos mirror: A is N7 (diode, nd), B is N8 (out). each is split into two fingers of 4.2 um, because
 # one finger apiece cannot share a centroid
 set placement(mirror_nmos) {
     {D A B B A D}
