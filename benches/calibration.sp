@@ -2,8 +2,8 @@ catcal_ota calibration: power-up and one search by the controller at a steady 0.
 .include ../spice/catcal_ota.spice
 .include controller.spi
 
-* the dac's bias settles about 6 us after the supply ramp, so enable waits until then
-.param t_ramp=1u t_reset=2u t_enable=9.05u
+* enable 50 ns after reset, as a chip that calibrates at power-up raises it
+.param t_ramp=1u t_reset=2u t_enable=2.05u
 .options reltol=1e-4 vntol=1e-7
 
 * supplies, analog and digital
@@ -36,16 +36,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vcm) v(vdd) v(cal_en) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-tran 2n 18u 0 5n
+tran 2n 11u 0 5n
 
 meas tran t_enable when v(cal_en)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1 from=$&t_enable
 let done_us = (t_done - t_enable) * 1e6
 echo "done_us = $&done_us"
 
-meas tran supply find v(vdd) at=17u
+meas tran supply find v(vdd) at=10u
 let code = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5)) / supply
-meas tran code_final find code at=17u
+meas tran code_final find code at=10u
 echo "code_final = $&code_final"
 wrdata calibration.txt v(out) v(vcm) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(done) v(cal_en)
 .endc

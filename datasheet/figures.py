@@ -223,7 +223,7 @@ def write_doc(started, seconds, jobs, runs_by_bench):
         "The loop gain comes from the Tian probe of the ac testbench, 100 Hz to 2 GHz. The noise is "
         "the input-referred density of a .noise run, 100 Hz to 100 MHz. The THD testbench is that of the "
         "thd row with the amplitude as a parameter, with the controller held in reset. The calibration testbench is "
-        "the system testbench without its tone, a power-up and one search at a steady 0.9 V input, stopped at 18 µs.", "",
+        "the system testbench without its tone, a power-up and one search at a steady 0.9 V input, stopped at 11 µs.", "",
     ]
 
     text += ["## Runs that failed", ""]
