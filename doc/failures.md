@@ -58,8 +58,10 @@ first cut.
 ## System
 
 - **Offset before trim still drifting 4 µs after the supply ramp.** vbd carries several picofarads of
-  unit gates fed by about 2 µA, so the DAC current reaches 99 % only 5.8 µs after the ramp. Fix in the
-  system testbench: enable at 9.05 µs, 8 µs after the ramp ends. The datasheet states the wait.
+  unit gates fed by about 2 µA, so the DAC current reaches 99 % only 5.8 µs after the ramp. First fix
+  in the system testbench: enable at 9.05 µs, 8 µs after the ramp ends. With cal_en 50 ns after
+  rst_n, seed 6 at ss_cold was then left at 3.17 mV after trim. Fix: the native DAC units put 1.3 pF
+  on vbd, fed 5 µA, and the testbench enables 50 ns after reset.
 
 ## Trim held over temperature
 
@@ -85,13 +87,31 @@ schematic, at tt unless a corner is named.
   ss_cold, 24/0.75 gave 51.7° and 53.6°, and 16/0.6 or 20/0.6 gave 53.9° and 54.7°, each against
   55°. Widths of 16 to 28 µm at l = 0.5 moved the margin by less than 1.3°. Not taken. The sinks'
   share fell from 0.65 to 0.26 mV σ with each sink made of two tail units in series.
+- **No thin-oxide DAC unit met both the matching and the vbd budget.** At a fixed unit current the
+  current σ of an nfet_01v8 unit falls only with L, while its gate capacitance grows with W·L, so
+  1 % at w = 0.42 needs l ≈ 19 µm and puts about 3.3 pF on vbd. Units of w = 0.5, l = 12 gave
+  2.5 pF with 1.30 % σ (RMS of 10 seeds), and w = 0.42, l = 16 to 17 gave 2.8 to 3.0 pF with 0.97 to
+  1.19 %. nfet_g5v0d10v5 at l = 20 matched at 1.00 %, but vbd then sits at 1.41 V at ss_cold and
+  leaves the PMOS copy 0.3 V. Fix: the native thick-oxide nfet_05v0_nvt at w = 0.42, l = 20
+  (0.74 % σ from 150 units, 15.7 fF of gate), with vbd near 0.65 V at tt.
+- **No model at l = 22 for the thick-oxide devices** ("could not find a valid modelname"). The
+  models stop at 20 µm. Fix: l = 20.
+- **li.5 and met1.5 on the first drawn DAC.** Local interconnect and metal1 did not overlap the long
+  poly and tap contact strips enough along them. Fix: both are extended along each strip.
+- **DAC reference copy short at ss_cold.** The nfet copy of the iref diode loses about 1.8 % per
+  100 mV of its drain below the diode's gate, and pgate sits at 0.34 V at ss_cold against 0.62 V
+  on the gate, so the full scale is 17.6 µA there against 18.6 µA at tt. Not fixed, because the
+  reach keeps 23.4 mV at ss_cold.
 
 ## Repairs of the testbenches
 
 - **ota_gain misses 40 dB at ss_hot once the DAC's current flows.** The gain testbench used to leave
   tl and tr without the DAC's common-mode current. With cc_trimdac at code 32 in the testbench,
   about 49 µA instead of 40 µA runs through the output mirrors and adds nothing to gm, so the gain
-  fell from 41.2 to 39.5 dB at ss_hot with the first-cut cc_ota.
+  fell from 41.2 to 39.5 dB at ss_hot with the first-cut cc_ota. Fix: N7 and N8 at w = 8.4,
+  l = 1.5 (40.01 dB at ss_hot). l = 1.75 gave 40.21 dB but 53.0° of phase margin at the crossing
+  ss_cold_lowrc, l = 2 gave 40.28 dB and 55.8° at ss_cold, and l = 1.5 leaves that crossing at
+  54.3° (doc/crossings.md).
 - **Headroom testbench singular at the split inn net.** Once catcal_ota wraps catcal_ota_core, the
   shared inn net belongs to the top level. Fix: the testbench probes `xdut.inn`.
 - **DAC dummies read as two devices each by the centroid check.** Their middle node was tied to vss,
