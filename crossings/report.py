@@ -45,6 +45,7 @@ TRACKING_TEMPS = [-40.0, 27.0, 85.0]
 TRACKING_FLAGS = ["--at", "temp=-40,27,85"]
 TRACKING_RUN = re.compile(r"^(tt|ss_hot|ff_cold)_cload_\S+?_temp_(-?[\d.]+)$")
 
+TABLE_CELL = re.compile(r"(?<!\\)\|")
 ECHO_FIGURE = re.compile(r'^\s*echo\s+"([A-Za-z_]\w*) = ', re.MULTILINE)
 
 
@@ -103,7 +104,8 @@ def read_table(path, rows_by_about):
     if len(lines) < 2 or not lines[0].startswith("| Row | Limit | Worst |"):
         raise FigureError(f"{path}: not a table of rows")
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # signoff escapes a pipe inside a cell as \|
+        cells = [cell.strip().replace("\\|", "|") for cell in TABLE_CELL.split(line.strip()[1:-1])]
         if len(cells) != 8:
             raise FigureError(f"{path}: a line of {len(cells)} cells: {line}")
         if cells[0] not in rows_by_about:

@@ -101,3 +101,12 @@ def test_tracking_with_a_garbled_figure_fails(tmp_path):
     (job["out"] / "spec" / "trim" / "tt_cload_2p_temp_85.0" / "run.log").write_text("lsb_mv = \n")
     _, failures = report.tracking_figures(job)
     assert failures
+
+
+def test_an_escaped_pipe_stays_inside_its_cell(tmp_path):
+    rows = {"whole IP calibrates itself: |closed-loop out - in| after trim": "main"}
+    table = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+             "| whole IP calibrates itself: \\|closed-loop out - in\\| after trim | at most 1 | 0.19 | mV | tt | 0.19 | 0.19 | met |\n")
+    path = tmp_path / "table.md"
+    path.write_text(table)
+    assert report.read_table(path, rows)["main"]["worst"] == "0.19"

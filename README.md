@@ -118,7 +118,9 @@ The controller passes its own testbench (`logic`: 0 failures) and the Icarus res
 outputs). The five planted faults are caught. The model, the flow's slow and fast corners (the flow
 times both in one run, so its rows stand in the tt column) and the datasheet's figures are described
 in doc/datasheet.md, which names the run of each figure. The crossings of the corners are in
-doc/crossings.md.
+doc/crossings.md. Two rows are missed there, both at ss devices with low resistors and capacitors at
+−40 °C and 1.71 V (ss_cold_lowrc): tail headroom (27.3 mV) and the phase margin into 1.6 pF
+(54.3° against 55°, 56.4° before N7 and N8 were lengthened to hold the open-loop gain).
 
 ### The trim over temperature
 
@@ -137,8 +139,8 @@ cut's cc_ota and the new bias, in a run of the same testbench during the change,
 5.63 mV (σ 1.83 mV). Seeds do not name the same part across a change of the device count, so these
 are spreads, not parts.
 
-The LSB against temperature at a fixed process and resistor corner, and the reach against iref, are
-in doc/crossings.md and doc/datasheet.md. The reach scales about as iref^0.8, because the tail no
+At a fixed process and resistor corner the LSB moves by −1.5 to −1.3 % at −40 °C and by +3.3 to
++3.6 % at 85 °C against 27 °C (doc/crossings.md, `make crossings`), within the ±4 % planned. The reach scales about as iref^0.8, because the tail no
 longer follows iref while the DAC units do. At ff_cold, where it is smallest, the trim testbench
 (`--at iref_ua=7,8,10,12`) gives 15.1, 16.7, 19.9 and 23.0 mV, so iref must stay above 7 µA (30 %
 low). At 12 µA the LSB reaches 0.906 mV at ss_hot.

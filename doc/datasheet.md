@@ -30,12 +30,17 @@ cells, and reads the comparator's decision cmp.
 
 | Step | Time |
 |---|---|
-| supply settled to cal_en rising, at least | 8 µs |
+| vdd and iref settled to rst_n released, at least | 1 µs |
+| rst_n released to cal_en rising, at least | 50 ns |
+| cal_en rising to the first comparison | 13 clock cycles, 1.3 µs at 10 MHz |
 | cal_en rising to done rising | 64 clock cycles, 6.4 µs at 10 MHz |
 | cal_en falling during the search to code 32 restored, at most | 3 clock cycles |
 
 After reset the controller holds normal mode at code 32 with done low, and the buffer works
-untrimmed. The wait after the supply is needed because the DAC's bias takes about 6 µs to settle.
+untrimmed. A chip that calibrates at power-up can raise cal_en as soon as rst_n is released. In the
+system testbench vdd and iref ramp over 1 µs, rst_n rises at 2 µs and cal_en at 2.05 µs, so the
+first comparison falls at 3.35 µs. The DAC's reference node carries 1.3 pF fed by 5 µA, and the DAC
+current is then within 0.003 % of its final value at every corner (dac_ready, run A).
 A rising cal_en clears done, ties both amplifier inputs to vcm, switches on the half-LSB unit and
 clears the code for one clock cycle. Each bit, MSB first, then takes one cycle with the loop closed
 and the trial bit set, eight cycles with the loop open while the output integrates the residual
@@ -58,46 +63,66 @@ behavioural model. The runs are listed under Runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| offset after trim | nominal, 2.4 pF | 0.056 | 0.290 | 0.290 | mV | ≤ 1.0 | extracted | A |
-| offset after trim, worst of 10 seeds | each corner | 0.276 | 0.401 | 0.401 | mV | ≤ 1.0 | extracted | A |
-| offset before trim, worst of 10 seeds | each corner | 5.97 | 6.22 | 6.73 | mV | | extracted | A |
+| offset after trim | nominal, 2.4 pF | 0.088 | 0.190 | 0.279 | mV | ≤ 1.0 | extracted | A |
+| offset after trim, worst of 10 seeds | each corner | 0.296 | 0.311 | 0.379 | mV | ≤ 1.0 | extracted | A |
+| offset before trim, worst of 10 seeds | each corner | 7.41 | 7.41 | 8.08 | mV | | extracted | A |
+| offset with the code held, worst of 10 seeds | trimmed at 27 °C, read at −40 and 85 °C, tt | | 0.629 | | mV | ≤ 1.0 (project) | extracted | A |
+| offset after trim at 27 °C, worst of the same 10 seeds | tt | | 0.355 | | mV | | extracted | A |
+| LSB drift, −40 °C against 27 °C | tt, ss with high R, ff with low R | −1.49 | −1.36 | −1.28 | % | | extracted | E |
+| LSB drift, 85 °C against 27 °C | tt, ss with high R, ff with low R | 3.32 | 3.45 | 3.62 | % | | extracted | E |
 | calibration time | cal_en rising to done | 6.40 | 6.40 | 6.40 | µs | ≤ 8 | extracted | A |
-| THD | 0.5 Vpp, 100 kHz, 2.4 pF | −82.6 | −76.8 | −74.3 | dBc | ≤ −60 | extracted | A |
-| THD after calibration | 0.5 Vpp, 100 kHz, 2.4 pF | −80.8 | −78.5 | −75.5 | dBc | ≤ −60 | extracted | A |
-| unity-gain bandwidth | 2.4 pF | 39.2 | 41.3 | 44.7 | MHz | ≥ 25 | extracted | A |
-| phase margin | 1.6 pF | 58.2 | 63.3 | 63.3 | ° | ≥ 55 | extracted | A |
-| DC loop gain | | 39.5 | 40.7 | 41.6 | dB | | extracted | A |
-| input-referred noise | 1 kHz to 10 MHz, .noise | 52.9 | 58.7 | 65.1 | µVrms | ≤ 100 | extracted | A |
-| supply power | calibration idle | | 0.408 | | mW | ≤ 0.5 at tt | extracted | A |
-| trim reach, input-referred | smaller sign | 19.3 | 22.2 | 25.3 | mV | ≥ 15 | extracted | A |
-| LSB, input-referred | | 0.620 | 0.714 | 0.815 | mV | | extracted | A |
-| gain error | DC, 0.85 to 0.95 V | 0.795 | 0.88 | 1.01 | % | | extracted | C |
-| slew rate, rising | 20 to 80 % of 0.5 V, 2.4 pF | 30.0 | 30.8 | 31.0 | V/µs | | extracted | C |
-| slew rate, falling | 80 to 20 % of 0.5 V, 2.4 pF | 22.4 | 23.5 | 23.5 | V/µs | | extracted | C |
-| CMRR | 100 kHz | 68.3 | 69.3 | 70.0 | dB | | extracted | C |
-| PSRR of vdd | 100 kHz | 63.0 | 67.2 | 73.3 | dB | | extracted | C |
-| input pair Vds − Vdsat | input at 0.65 and 1.15 V | 252 | 381 | 383 | mV | ≥ 50 (project) | extracted | A |
-| tail Vds − Vdsat | input at 0.65 and 1.15 V | 28.7 | 74.5 | 74.5 | mV | ≥ 50 (project), missed at ss_cold | extracted | A |
+| DAC current at the first comparison against final | cal_en 50 ns after rst_n | 0.0001 | 0.0009 | 0.0026 | % | ≤ 1 (project) | extracted | A |
+| THD | 0.5 Vpp, 100 kHz, 2.4 pF | −83.3 | −82.8 | −78.9 | dBc | ≤ −60 | extracted | A |
+| THD after calibration | 0.5 Vpp, 100 kHz, 2.4 pF | −81.9 | −81.9 | −79.5 | dBc | ≤ −60 | extracted | A |
+| THD after calibration, worst of 10 seeds | each corner | −75.9 | −74.1 | −70.1 | dBc | ≤ −60 (project) | extracted | A |
+| unity-gain bandwidth | 2.4 pF | 40.4 | 45.5 | 50.3 | MHz | ≥ 25 | extracted | A |
+| phase margin | 1.6 pF | 58.2 | 61.0 | 61.0 | ° | ≥ 55 | extracted | A |
+| DC loop gain | | 40.0 | 40.9 | 41.4 | dB | | extracted | A |
+| input-referred noise | 1 kHz to 10 MHz, .noise | 47.6 | 54.0 | 61.3 | µVrms | ≤ 100 | extracted | A |
+| supply power, vdd and vdig | calibration idle | | 0.443 | | mW | ≤ 0.5 at tt | extracted | A |
+| controller power, flow estimate | 10 MHz, typical Liberty, 0.1 toggles a cycle at the inputs | | 22.6 | | µW | | routed netlist | A |
+| trim reach, input-referred | smaller sign | 19.9 | 22.1 | 24.5 | mV | ≥ 15 | extracted | A |
+| LSB, input-referred | | 0.639 | 0.710 | 0.785 | mV | | extracted | A |
+| iref for a 15 mV reach at ff_cold, at least | trim testbench, `--at iref_ua` | | 7 | | µA | | extracted | F |
+| gain error | DC, 0.85 to 0.95 V | 0.811 | 0.861 | 0.954 | % | | extracted | C |
+| slew rate, rising | 20 to 80 % of 0.5 V, 2.4 pF | 24.2 | 31.5 | 31.8 | V/µs | | extracted | C |
+| slew rate, falling | 80 to 20 % of 0.5 V, 2.4 pF | 18.4 | 24.4 | 24.6 | V/µs | | extracted | C |
+| CMRR | 100 kHz | 68.6 | 69.2 | 69.6 | dB | | extracted | C |
+| PSRR of vdd | 100 kHz | 62.5 | 65.1 | 67.4 | dB | | extracted | C |
+| input pair Vds − Vdsat | input at 0.65 and 1.15 V | 188 | 366 | 375 | mV | ≥ 50 (project) | extracted | A |
+| tail Vds − Vdsat | input at 0.65 and 1.15 V | 37.5 | 74.2 | 74.2 | mV | ≥ 50 (project), missed at ss_cold | extracted | A |
+| tail reference after a 1 µs supply ramp against its operating point | | 0 | 0.0001 | 0.0001 | % | ≤ 1 (project) | schematic | A |
 | Ron of S1 and S3 | 0.6 to 1.2 V | 418 | 632 | 1330 | Ω | ≤ 2000 (project) | schematic | A |
 | comparator resolution time | 1 mV, clock to q | 0.64 | 0.95 | 1.42 | ns | ≤ 10 (project) | schematic | A |
 | comparator offset σ | 10 seeds, tt and ss_cold | 2.91 | 3.05 | 3.05 | mV | ≤ 5 (project) | schematic | A |
-| DAC carry 31 to 32 | worst of 10 seeds, tt | | 0.031 | | LSB | ≤ 0.25 (project) | extracted | A |
-| open-loop gain of cc_ota alone | 2 pF | 41.2 | 42.3 | 43.0 | dB | ≥ 40 (project) | extracted | A |
-| DAC full-scale current | cc_trimdac alone | 18.3 | 18.9 | 19.0 | µA | 15.8 to 20.0 (project) | extracted | A |
-| model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.64 | 0.64 | 1.78 | dB | ≤ 3 at tt | model | A, B |
-| residual offset after the search | half LSB, comparator, carry | 0.370 | 0.438 | 0.495 | mV | ≤ 1.0 (project) | model | A, B |
-| dynamic range | 0.5 Vpp sine over the noise | 68.5 | 69.4 | 70.4 | dB | ≥ 66 (stretch) | model | A, B |
-| slew rate | largest output current, 2.4 pF | 28.7 | 30.5 | 30.5 | V/µs | | model | B |
+| DAC carry 31 to 32 | worst of 10 seeds, tt | | 0.142 | | LSB | ≤ 0.25 (project) | extracted | A |
+| DAC unit current σ | rms of 10 seeds' estimate, tt | | 0.69 | | % | | extracted | A |
+| capacitance on vbd | | 1.28 | 1.33 | 1.36 | pF | | extracted | A |
+| open-loop gain of cc_ota alone | 2 pF, DAC at code 32 | 40.01 | 40.90 | 41.41 | dB | ≥ 40 (project) | extracted | A |
+| DAC full-scale current | cc_trimdac with cc_bias | 17.6 | 18.6 | 18.6 | µA | 15.8 to 20.0 (project) | extracted | A |
+| model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.71 | 1.18 | 1.94 | dB | ≤ 3 at tt | model | A, D |
+| residual offset after the search | half LSB, comparator, carry | 0.402 | 0.435 | 0.491 | mV | ≤ 1.0 (project) | model | A |
+| dynamic range | 0.5 Vpp sine over the noise | 69.0 | 70.1 | 71.3 | dB | ≥ 66 (stretch) | model | A |
+| slew rate | largest output current, 2.4 pF | 23.4 | 31.2 | 31.9 | V/µs | | model | A |
 | calibration yield | within 1.0 mV, 100000 draws a corner | 100.000 | 100.000 | 100.000 | % | | model | D |
 
 The figures of the whole buffer in run A come from the sign-off testbenches, whose netlists carry the drawn blocks' extraction. signoff's own
 table calls these rows "on the schematic", because cc_bias, cc_switches and cc_comparator stay
 schematic. The tail headroom row is missed at ss_cold and is out of reach (doc/attempts/). The THD
-that it guards holds there, at −82.6 dBc.
+that it guards holds there, at −79.9 dBc.
 
-The model takes its slew from the static output current at ±0.4 V of differential input, and its
-figure lies within 1 % of the rising slope measured in run C. The falling slope is 23 % lower, and
-the model has no term for it, because it takes the current from a static sweep.
+The held offset is the trim's drift with temperature. The held_offset testbench finds each seeded
+part's code at 27 °C by a successive approximation with the loop closed, holds it, and reads the
+same part at −40 and 85 °C. The tail reference follows temperature, so gm of the pair and with it
+the LSB hold within −1.5 and +3.6 % over the range at each process and resistor corner (run E).
+The DAC units follow iref while the tail does not, so the reach scales about as iref^0.8 and falls
+to 15.1 mV at ff_cold with iref at 7 µA (run F). iref must therefore stay above 7 µA. At 12 µA the
+LSB is 0.906 mV at ss_hot (run F).
+
+The model takes its slew from the static output current at ±0.4 V of differential input. At tt its
+figure lies within 1 % of the rising slope measured in run C, and at ss_cold within 4 %. The falling
+slope is about 23 % lower, and the model has no term for it, because it takes the current from a
+static sweep.
 
 ## Curves
 
@@ -126,12 +151,13 @@ on the same netlists as the sign-off testbenches (catcal/model_bench.py, bench `
 
 The transfer table has 7 differential inputs from −6 to 6 mV and 15 output levels from 0.55 to
 1.25 V, and the fit is a polynomial of order 3 in the input and 6 in the output. At tt the model's
-THD is −76.1 dBc against −76.8 dBc from the transistors, and at the other corners it lies 0.7 to
-1.8 dB above them. The model's A0 (41.3 dB at tt) is 0.6 dB above the loop gain of the ac testbench.
+THD is −81.6 dBc against −82.8 dBc from the transistors, and at the other corners it lies 0.7 to
+1.9 dB above them (run D). The model's A0 (41.1 dB at tt) is 0.2 dB above the loop gain of the ac
+testbench.
 
 The calibration yield draws the untrimmed offset, the comparator offset and the carry error from the
 spreads of 10 seeded runs at each corner, recorded in doc/yield.md, and runs the controller's search
-on each draw. The largest residual over 100000 draws is 0.59 mV at ss_hot, so every draw at every
+on each draw. The largest residual over 100000 draws is 0.64 mV at ss_hot, so every draw at every
 corner is trimmed to within 1.0 mV.
 
 The noise is an estimate from .noise, because ngspice's devices make no noise in a transient and it
@@ -142,11 +168,12 @@ the noise figure.
 
 | Block | Area | Matching |
 |---|---|---|
-| cc_ota | 4396.9 µm² | input pair ABBA with dummies, mirrors interdigitated, tail beside the pair, MIM capacitors over the PMOS mirrors |
-| cc_trimdac | 24565 µm² | 64 units and the half unit in one array with dummy units around it, bit 5 on a checkerboard, small bits at the centre |
+| cc_ota | 4637.4 µm² | input pair ABBA with dummies, mirrors interdigitated, level-shift sink stacks common-centroid, tail beside the pair, MIM capacitors over the PMOS mirrors |
+| cc_trimdac | 4053 µm² | 63 native units and the half unit in two columns of 34 rows with a dummy row at each end, bit 5 alternating between the columns, the other bits in pairs of rows mirrored about the centre |
 
-Both blocks are DRC clean and LVS matched. Centroid errors from `make centroid` are 0.000 pitch for
-the pair and the mirrors, and at most 0.5 pitch from the array centre for each DAC bit.
+Both blocks are DRC clean and LVS matched. Centroid errors from `make centroid`, which extracts the
+drawn cells, are 0.000 pitch for the pair, the mirrors and the sinks, and at most 0.5 pitch from the
+array centre for each DAC bit.
 
 ![cc_ota](cc_ota.png)
 
@@ -162,11 +189,13 @@ a worst hold slack of 0.171 ns at 10 MHz (run A).
 | Run | Command | Date |
 |---|---|---|
 | A | `make test` through `.ci/run` on a fresh clone (`signoff run` on every configuration) | 2026-12-25 |
-| B | `signoff sim signoff/catcal_ota.toml model --corner tt,ss_cold,ss_hot,ff_cold`, inside `make yield` | 2026-12-25 |
 | C | `make datasheet-figures`, figures in doc/datasheet_figures.md | 2026-12-25 |
 | D | `make yield`, recorded in doc/yield.md | 2026-12-25 |
+| E | `make crossings`, LSB against temperature in doc/crossings.md | 2026-12-25 |
+| F | `signoff sim signoff/catcal_ota.toml trim --corner ff_cold,ss_hot --at iref_ua=7,8,10,12` | 2026-12-25 |
 
 All runs simulate cc_ota and cc_trimdac from their Magic extraction (capacitance only). Run A judges
-the model's rows at tt (THD agreement, dynamic range) and at every corner (residual), and gives the
-same figures as run B. The model's THD against the transistors at the other three corners is from
-run B.
+the model's rows at tt (THD agreement, dynamic range) and at every corner (residual). It simulates
+the transistors' THD for the model at tt alone, and run D, which asks the model testbench for it at
+every corner (`-D model_thd_corners=all`), gives the THD against the transistors at the other three
+corners.
