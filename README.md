@@ -136,8 +136,9 @@ the pair). Longer mirrors, the direct cure, cost the phase margin at ff_cold, so
 sinks were changed (two tail units in series, 0.26 mV σ against 0.65 mV). Over the 10 seeds of the
 held_offset testbench at tt, the untrimmed offset is 0.18 to 3.81 mV (σ 1.31 mV). With the first
 cut's cc_ota and the new bias, in a run of the same testbench during the change, it was up to
-5.63 mV (σ 1.83 mV). Seeds do not name the same part across a change of the device count, so these
-are spreads, not parts.
+5.63 mV (σ 1.83 mV). Seeds do not name the same part across a change of the device count, or
+across testbenches, so these are spreads, not parts. The system testbench's 10 seeds spread 3.1 mV σ
+(doc/yield.md), and the per-device sensitivities on the schematic at tt give 2.7 mV σ in all.
 
 At a fixed process and resistor corner the LSB moves by −1.5 to −1.3 % at −40 °C and by +3.3 to
 +3.6 % at 85 °C against 27 °C (doc/crossings.md, `make crossings`), within the ±4 % planned. The reach scales about as iref^0.8, because the tail no
