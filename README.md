@@ -95,7 +95,7 @@ and the thd and ac testbenches fail when they are not (catcal/extracted.py).
 | offset with the code held at −40 and 85 °C, worst of 10 seeds (mV) | ≤ 1.0 | 0.629 | | | | held_offset |
 | supply power, vdd and vdig (mW) | ≤ 0.5 | 0.443 | | | | power |
 | DAC current at the first comparison against final (%) | ≤ 1 | 0.0009 | 0.0004 | 0.0001 | 0.0026 | dac_ready |
-| tail reference after a 1 µs supply ramp against its operating point (%) | ≤ 1 | 0.0001 | 0 | 0.00001 | 0.00003 | bias_startup |
+| tail reference after a 1 µs supply ramp against its operating point (%) | ≤ 1 | 0.00005 | 0.0001 | 0.00002 | 0.00005 | bias_startup |
 | pair Vds − Vdsat (mV) | ≥ 50 | 366 | 188 | 375 | 351 | headroom |
 | tail Vds − Vdsat (mV), out of reach | ≥ 50 | 74.2 | 37.5 | 71.0 | 71.3 | headroom |
 | Ron of S1 and S3 (Ω) | ≤ 2000 | 632 | 1330 | 918 | 418 | switch_ron |

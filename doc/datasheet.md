@@ -91,7 +91,7 @@ behavioural model. The runs are listed under Runs.
 | PSRR of vdd | 100 kHz | 62.5 | 65.1 | 67.4 | dB | | extracted | C |
 | input pair Vds − Vdsat | input at 0.65 and 1.15 V | 188 | 366 | 375 | mV | ≥ 50 (project) | extracted | A |
 | tail Vds − Vdsat | input at 0.65 and 1.15 V | 37.5 | 74.2 | 74.2 | mV | ≥ 50 (project), missed at ss_cold | extracted | A |
-| tail reference after a 1 µs supply ramp against its operating point | | 0 | 0.0001 | 0.0001 | % | ≤ 1 (project) | schematic | A |
+| tail reference after a 1 µs supply ramp against its operating point | cc_ota as the load | 0.00002 | 0.00005 | 0.0001 | % | ≤ 1 (project) | extracted | A |
 | Ron of S1 and S3 | 0.6 to 1.2 V | 418 | 632 | 1330 | Ω | ≤ 2000 (project) | schematic | A |
 | comparator resolution time | 1 mV, clock to q | 0.64 | 0.95 | 1.42 | ns | ≤ 10 (project) | schematic | A |
 | comparator offset σ | 10 seeds, tt and ss_cold | 2.91 | 3.05 | 3.05 | mV | ≤ 5 (project) | schematic | A |
