@@ -29,8 +29,7 @@ code found at power-up would drift with temperature. cc_bias therefore sets the 
 cell fed by iref: the iref diode and eight like devices on one gate, the eight over a res_high_po
 source resistor, whose current settles where I·R = n·(kT/q)·ln(8·iref/I). The tail follows
 temperature (63.5, 74.8 and 83.8 µA at −40, 27 and 85 °C at tt, bias_startup testbench) and gm1
-holds. The DAC reference
-stays a mirror of iref.
+holds. The DAC reference stays a mirror of iref.
 
 ## Blocks
 
