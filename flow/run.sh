@@ -99,8 +99,9 @@ if ! (cd "$work" && "${flow[@]}" run RUN_SCRIPT="$work/power.tcl" RUN_LOG_NAME_S
     exit 1
 fi
 
+# the last "final NAME value" line of a log, final.log unless a second argument names another
 read_final() {
-    awk -v name="$1" '$1 == "final" && $2 == name { value = $3 } END { print value }' "$work/final.log"
+    awk -v name="$1" '$1 == "final" && $2 == name { value = $3 } END { print value }' "$work/${2:-final}.log"
 }
 integer='^[0-9]+$'
 slack='^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'
@@ -128,7 +129,7 @@ for check in setup hold; do
     fi
 done
 # the flow's own estimate, with no row
-power=$(awk '$1 == "final" && $2 == "power" { value = $3 } END { print value }' "$work/power.log")
+power=$(read_final power power)
 if [[ $power =~ $slack ]]; then
     awk -v watts="$power" 'BEGIN { printf "ctrl_power_uw = %.3f\n", watts * 1e6 }'
 else
