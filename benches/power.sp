@@ -31,11 +31,9 @@ tran 1n 5u
 * the controller's kit cells run from vdig, which counts with the ip's own supply
 let analog_power = -i(vdd) * v(vdd)
 let digital_power = -i(vdig) * v(vdig)
-let supply_power = analog_power + digital_power
-meas tran average_power avg supply_power from=3u to=5u
 meas tran average_analog avg analog_power from=3u to=5u
 meas tran average_digital avg digital_power from=3u to=5u
-let power_mw = average_power * 1e3
+let power_mw = (average_analog + average_digital) * 1e3
 let vdd_mw = average_analog * 1e3
 let vdig_mw = average_digital * 1e3
 echo "power_mw = $&power_mw"
