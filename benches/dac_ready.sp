@@ -2,8 +2,7 @@ catcal_ota dac_ready: full-scale dac current at the first compare after power-up
 .include ../spice/cc_bias.spice
 .include ../spice/cc_trimdac.spice
 
-* reset at 2 us and enable 50 ns later put the first comparator clock at 3.35 us
-.param t_ramp=1u t_compare=3.35u t_final=20u
+.param t_ramp=1u
 
 * supply and reference ramp as in the system bench, dc values for the operating point
 vdd vdd 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
@@ -34,6 +33,7 @@ echo "vbd_pf = $&vbd_pf"
 
 save i(vtl) v(vbd)
 tran 10n 20u 0 20n
+* reset at 2 us and enable 50 ns later put the first comparator clock at 3.35 us
 meas tran early find i(vtl) at=3.35u
 meas tran final find i(vtl) at=20u
 let dac_settle_pct = 100 * abs(early / final - 1)
