@@ -146,7 +146,7 @@ longer follows iref while the DAC units do. At ff_cold, where it is smallest, th
 (`--at iref_ua=7,8,10,12`) gives 15.1, 16.7, 19.9 and 23.0 mV, so iref must stay above 7 µA (30 %
 low). At 12 µA the LSB reaches 0.906 mV at ss_hot.
 
-The last run of `.ci/run` on a fresh clone (commit cf61c15) took 15 minutes on 8 cores, of which
+The last run of `.ci/run` on a fresh clone (commit c4801a7) took 15 minutes on 8 cores, of which
 the catcal_ota rows took 11 and its planted faults 1.5. It ends in SIGNOFF OPEN for catcal_ota and
 SIGNOFF PASS for cc_ota and cc_trimdac.
 
