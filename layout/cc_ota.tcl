@@ -378,17 +378,22 @@ track_to_line vss [expr {$ring_x2 + $ring_width / 2.0}] $y_vss
 
 # mim capacitors, each over the pmos group whose gates are its bottom plate. the plates join that
 # group's own tracks, the bottom plate through a via2 under its strip, so no plate needs a lane of
-# its own to the channel
-set cap_cell cc_ota_cap_mim_m3_1_w14_l14
+# its own to the channel. each is as wide as its group and reaches north of the well, because the
+# gates and wiring on gl and gr divide the coupling down at high frequency
+set cap_w 14
+set cap_l 28
+set cap_cell cc_ota_cap_mim_m3_1_w${cap_w}_l${cap_l}
 load $cap_cell -silent
-sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 14 l 14}]
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $cap_w l $cap_l]]
 load cc_ota
 
-# the generator's cell spans 7.93 um by 7.2 um about its origin. turned by 180 degrees, its bottom
-# plate strip lies 7.43 to 7.91 um left of the origin and its top plate reaches 7.5 um to the right
+# the generator's cell spans 7.93 um by l/2 + 0.2 um about its origin. turned by 180 degrees, its
+# bottom plate strip lies 7.43 to 7.91 um left of the origin and its top plate reaches 7.5 um to the
+# right. the bottom edge sits 16.2 um below the top of the well
 set strip_inner 7.43
 set strip_outer 7.91
-set y_cap [expr {$y_top - 9.0}]
+set y_cap [expr {$y_top - 16.2 + $cap_l / 2.0 + 0.2}]
+set y_clear [expr {max($y_top, $y_cap + $cap_l / 2.0 + 0.2)}]
 set strip_x {}
 foreach {top bottom} {tl gl tr gr} {
     set cap_group ""
@@ -433,7 +438,7 @@ set resistor_reach 35.6
 set contact_offset 34.5
 set joins [llength [dict keys $strip_x]]
 set by_reach [lmap pair [lsort -real -decreasing -index 1 [lmap {net x} $strip_x {list $net $x}]] {lindex $pair 0}]
-set y_resistor [expr {$y_top + 0.5 + $joins * 1.0}]
+set y_resistor [expr {$y_clear + 0.5 + $joins * 1.0}]
 set x_resistor [expr {$ring_x1 - $ring_width + $resistor_reach}]
 foreach {near far} {tl gl tr gr} {
     box values [um $x_resistor] [um $y_resistor] [um $x_resistor] [um $y_resistor]
@@ -448,7 +453,7 @@ foreach {near far} {tl gl tr gr} {
 
     set rank [lsearch -exact $by_reach $far]
     set x_join [expr {$x_far - 1.5 * $rank}]
-    set y_join [expr {$y_top + 0.7 + 1.0 * ($joins - 1 - $rank)}]
+    set y_join [expr {$y_clear + 0.7 + 1.0 * ($joins - 1 - $rank)}]
     set x_strip [dict get $strip_x $far]
     paint_box metal2 [expr {$x_far + 0.16}] [expr {$y_resistor - 0.16}] [expr {$x_join - 0.19}] [expr {$y_resistor + 0.16}]
     paint_box metal3 [expr {$x_join - 0.25}] [expr {$y_resistor - 0.25}] [expr {$x_join + 0.25}] [expr {$y_resistor + 0.25}]
@@ -456,7 +461,7 @@ foreach {near far} {tl gl tr gr} {
     via3_at $x_join $y_resistor
     paint_box metal4 [expr {$x_join - 0.25}] [expr {$y_join - 0.25}] [expr {$x_join + 0.25}] [expr {$y_resistor + 0.2}]
     paint_box metal4 [expr {$x_join - 0.25}] [expr {$y_join - 0.25}] [expr {$x_strip + 0.24}] [expr {$y_join + 0.25}]
-    paint_box metal4 [expr {$x_strip - 0.24}] [expr {$y_cap + 6.0}] [expr {$x_strip + 0.24}] [expr {$y_join + 0.25}]
+    paint_box metal4 [expr {$x_strip - 0.24}] [expr {$y_cap + $cap_l / 2.0 - 1.0}] [expr {$x_strip + 0.24}] [expr {$y_join + 0.25}]
     set y_resistor [expr {$y_resistor + 3.0}]
 }
 

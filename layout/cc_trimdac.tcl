@@ -196,12 +196,20 @@ for {set row 1} {$row <= $unit_rows} {incr row} {
 lappend row_y 0.0
 set top_dummy_y [lindex $row_y 0]
 
-# bit track of each symbol on each side
+# bit track of each symbol on each side. the bits with the most units lie nearest the drains,
+# because every drain strap crosses the tracks inside its own, and a crossing between two bits
+# couples tl to tr once the code steers them apart
+set track_order {5 4 3 2 1 0 6}
+
+# exit lines from south to north. bit 5 runs beside the half unit alone, which is held on vdd
+# while the buffer runs
+set exit_order {0 1 2 3 4 6 5}
 proc track {side index} {
-    global column_x drain_side contact_x bus_offset bus_step
+    global column_x drain_side contact_x bus_offset bus_step track_order
     set column [lsearch $drain_side $side]
     set pad [expr {[lindex $column_x $column] + $side * ($contact_x + 0.115)}]
-    return [expr {$pad + $side * ($bus_offset + $index * $bus_step)}]
+    set position [lsearch -exact $track_order $index]
+    return [expr {$pad + $side * ($bus_offset + $position * $bus_step)}]
 }
 
 # units, and each drain out to its track
@@ -289,7 +297,7 @@ set exit_start [dict create]
 dict for {key y} $lowest {
     lassign $key side index
     set x [track $side $index]
-    set exit [expr {$exit_y0 + $index * $exit_step}]
+    set exit [expr {$exit_y0 + [lsearch -exact $exit_order $index] * $exit_step}]
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] $exit
     via via2 $x $exit
     if {![dict exists $exit_start $index] || $x < [dict get $exit_start $index]} {
@@ -332,7 +340,7 @@ foreach index {0 1 2 3 4 5 6} control $controls {
     place inverter_p $x $inverter_p_y
 
     # bit: its line over the top of the array down to both switches
-    set exit [expr {$exit_y0 + $index * $exit_step}]
+    set exit [expr {$exit_y0 + [lsearch -exact $exit_order $index] * $exit_step}]
     rect metal3 [expr {[dict get $exit_start $index] - 0.2}] [expr {$exit - 0.2}] [expr {$bit_x + 0.2}] [expr {$exit + 0.2}]
     via via2 $bit_x $exit
     rect metal2 [expr {$bit_x - 0.15}] $switch_b_y [expr {$bit_x + 0.15}] $exit

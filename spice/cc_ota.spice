@@ -30,10 +30,11 @@ xp6 out gr vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25
 xrl tl gl vss sky130_fd_pr__res_high_po_0p35 l=67
 * same as xrl
 xrr tr gr vss sky130_fd_pr__res_high_po_0p35 l=67
-* about 0.4 pf, several times the two gates, so the mirror sees tl above a few mhz
-xcl tl gl sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* about 0.8 pf, several times the two gates and their wiring, so the mirror sees nearly all of tl
+* above a few mhz. at 0.4 pf the divider lost 2 deg of phase margin at ss_cold with low r and c
+xcl tl gl sky130_fd_pr__cap_mim_m3_1 w=14 l=28
 * same as xcl
-xcr tr gr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcr tr gr sky130_fd_pr__cap_mim_m3_1 w=14 l=28
 * two tail units in series, about 5 ua
 * four times the area of half a unit at the same current, which more than halves the sinks' share
 * of the offset, and a stack of the diode's own unit follows it over process and temperature
