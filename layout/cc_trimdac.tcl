@@ -414,7 +414,9 @@ foreach index {0 1 2 3 4 5 6} {
 
 # lines across the columns; vss also reaches the guard ring
 set line_x1 [expr {$column_x0 - 2.0}]
-set line_x2 [expr {$column_x0 + 6 * $column_step + 3.0}]
+# the lines run past the last column to their pins, so that a strap from the north lands on each
+# clear of the control straps
+set line_x2 [expr {$column_x0 + 6 * $column_step + 7.0}]
 foreach line [list $line_tl $line_tr $line_vdd] {
     rect metal3 $line_x1 [expr {$line - 0.2}] $line_x2 [expr {$line + 0.2}]
 }
@@ -423,17 +425,23 @@ rect metal3 [expr {$ring_tap_x - 0.2}] [expr {$line_vss - 0.2}] $line_x2 [expr {
 via via2 $ring_tap_x $line_vss
 via via1 $ring_tap_x $line_vss
 
-# ports, in the schematic's order
-set edge [expr {$line_x2 - 0.4}]
-label_port vdd metal3 $edge [expr {$line_vdd - 0.2}] $line_x2 [expr {$line_vdd + 0.2}]
-label_port vss metal3 $edge [expr {$line_vss - 0.2}] $line_x2 [expr {$line_vss + 0.2}]
-label_port vbd metal2 $vbd_x1 [expr {$vbd_y - 0.15}] [expr {$vbd_x1 + 0.4}] [expr {$vbd_y + 0.15}]
+# ports, in the schematic's order, each on a metal3 pad that a strap from the north can land on
+proc pin {name x y} {
+    global ports
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    label_port $name metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+foreach name {tl tr vss vdd} line [list $line_tl $line_tr $line_vss $line_vdd] step {0 1 2 3} {
+    pin $name [expr {$line_x2 - 0.25 - 1.5 * $step}] $line
+}
+set vbd_pin_x [expr {$vbd_x1 + 0.25}]
+via via2 $vbd_pin_x $vbd_y
+pin vbd $vbd_pin_x $vbd_y
 foreach index {0 1 2 3 4 5 6} control $controls {
     set x [expr {$column_x0 + $index * $column_step}]
-    label_port $control metal2 [expr {$x - 0.15}] $port_y [expr {$x + 0.15}] [expr {$port_y + 0.4}]
+    via via2 $x [expr {$port_y + 0.25}]
+    pin $control $x [expr {$port_y + 0.25}]
 }
-label_port tl metal3 $edge [expr {$line_tl - 0.2}] $line_x2 [expr {$line_tl + 0.2}]
-label_port tr metal3 $edge [expr {$line_tr - 0.2}] $line_x2 [expr {$line_tr + 0.2}]
 
 select top cell
 catch {cellname delete (UNNAMED)}
