@@ -18,13 +18,26 @@ $(COSIM): $(RTL)
 	test -f build/cosim/.so || { tail -n 20 build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-# each script writes NAME.mag and NAME.gds into the folder it runs in
-layout: $(LAYOUTS)
+BLOCKS := $(filter-out build/layout/catcal_ota.gds,$(LAYOUTS))
+MACRO_NETLIST := spice/cc_bias.spice spice/cc_ota.spice spice/cc_trimdac.spice spice/cc_switches.spice \
+	spice/cc_comparator.spice spice/catcal_ota.spice
 
-build/layout/%.gds: layout/%.tcl
+# each script writes NAME.mag and NAME.gds into the folder it runs in; the macro's also writes its lef
+layout: $(LAYOUTS) build/layout/catcal_ota.spice
+
+build/layout/%.gds: layout/%.tcl layout/common/shapes.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1
 	test -f $@ || { tail -n 20 build/layout/$*.log; exit 1; }
+
+build/layout/catcal_ota.gds: $(BLOCKS)
+
+# the macro's netlist for lvs holds the blocks and the top level in one file, without the top level's
+# wire estimates, which only the simulations of the undrawn top level carry
+build/layout/catcal_ota.spice: $(MACRO_NETLIST)
+	mkdir -p build/layout
+	{ echo "* catcal_ota for lvs, written by make from spice/ without the wire estimates"; \
+	  sed -e '/^\.include/d' -e '/^cw_/d' $^; } > $@
 
 # pictures of the drawn blocks for the datasheet, committed
 layout-png: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
@@ -62,7 +75,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 centroid: layout
-	$(PYTHON) -m catcal.centroid $(wildcard layout/*.tcl)
+	$(PYTHON) -m catcal.centroid $(patsubst build/layout/%.gds,layout/%.tcl,$(BLOCKS))
 
 # the largest noise sources at ss_hot, named on the schematic
 noise-contributors: all
