@@ -33,26 +33,31 @@ set edge_margin 2.0
 source ../../layout/common/shapes.tcl
 
 # ports of a drawn block as name -> {x1 y1 x2 y2} in um, read from its .mag, where a port label is
-# followed by its port line
+# followed by its port line. the file's units are 10 nm, or 5 nm under magscale 1 2
 proc block_ports {cell} {
     set handle [open $cell.mag]
     set lines [split [read $handle] "\n"]
     close $handle
+    set unit 0.01
     set ports [dict create]
     set previous ""
     foreach line $lines {
+        if {[lindex $line 0] eq "magscale"} {
+            set unit [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
+        }
         if {[lindex $line 0] eq "port" && [lindex $previous 0] eq "rlabel"} {
             lassign $previous keyword layer x1 y1 x2 y2 position name
             if {$layer ne "metal3"} {
                 error "$cell: port $name is on $layer, and the straps land on metal3"
             }
-            dict set ports $name [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.005}}]
+            dict set ports $name [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]
         }
         set previous $line
     }
     return $ports
 }
 
+# box values reads in internal units of 5 nm
 proc block_box {cell} {
     load $cell -silent
     select top cell
@@ -66,6 +71,12 @@ foreach file [glob -nocomplain catcal_ota.mag catcal_ota.gds catcal_ota.lef] {
     file delete $file
 }
 drc off
+
+# the blocks come from their gds, because Magic saves the generators' cells at 10 nm and rounds their
+# 5 nm edges
+foreach {instance cell joins} $row {
+    gds read $cell.gds
+}
 load catcal_ota -silent
 
 # the row, bottoms aligned at y = 0
@@ -136,6 +147,15 @@ dict for {net places} $reach {
     rect metal3 [expr {$x1 - 0.25}] [expr {$y_track - $half}] [expr {$x2 + 0.25}] [expr {$y_track + $half}]
 }
 
+# inner nets labelled on their tracks, so that the extraction keeps their names
+dict for {net places} $reach {
+    if {![dict exists $pins $net]} {
+        set y_track [dict get $track_y $net]
+        set x [tcl::mathfunc::min {*}$places]
+        label_net $net metal3 [expr {$x - 0.25}] [expr {$y_track - 0.2}] [expr {$x + 0.25}] [expr {$y_track + 0.2}]
+    }
+}
+
 # labelled pins on metal3 at the edge
 set port_names [dict keys $pins]
 dict for {net side} $pins {
@@ -157,7 +177,8 @@ set outline [list [expr {$west - 0.25}] [expr {-$edge_margin}] [expr {$east + 0.
 select top cell
 property FIXED_BBOX [join [lmap value $outline {expr {round($value * 100)}}]]
 
-writeall force
+# only the macro's own cell is saved, so that the blocks' files stay as their scripts wrote them
+save catcal_ota
 gds write catcal_ota
 lef write catcal_ota -hide
 
