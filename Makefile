@@ -6,7 +6,7 @@ RTL := rtl/catcal_ctrl.sv rtl/catcal_ctrl_cosim.sv
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all layout sim test pytest centroid signoff pending logic flow noise-contributors crossings layout-png yield datasheet-figures clean
+.PHONY: all layout sim test pytest centroid wires signoff pending logic flow noise-contributors crossings layout-png yield datasheet-figures clean
 
 all: $(COSIM)
 
@@ -74,6 +74,13 @@ datasheet-figures: all layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the macro's top-level wiring, extracted, against the wire estimates that the simulations of the
+# blocks' configuration carry
+wires: layout
+	signoff extract signoff/catcal_ota_macro.toml catcal_ota
+	for cell in $(patsubst build/layout/%.gds,%,$(BLOCKS)); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) -m catcal.wires
+
 centroid: layout
 	$(PYTHON) -m catcal.centroid $(patsubst build/layout/%.gds,layout/%.tcl,$(BLOCKS))
 
@@ -93,7 +100,7 @@ signoff: all layout
 pending:
 	@echo "== signoff/pending: not met or not built yet"; cat signoff/pending
 
-test: pytest centroid signoff
+test: pytest centroid wires signoff
 
 clean:
 	rm -rf build

@@ -112,10 +112,15 @@ def main(argv=None):
     parser.add_argument("--blocks", default="build/extracted")
     args = parser.parse_args(argv)
 
-    cells = ["cc_bias", "cc_ota", "cc_trimdac", "cc_switches", "cc_comparator"]
-    blocks = {cell: Path(args.blocks) / f"{cell}.spice" for cell in cells}
     try:
-        for path in [Path(args.schematic), Path(args.macro), *blocks.values()]:
+        for path in [Path(args.schematic), Path(args.macro)]:
+            if not path.is_file():
+                raise WiresError(f"{path}: missing")
+        core = subcircuits(args.schematic).get("catcal_ota_core")
+        if core is None:
+            raise WiresError(f"{args.schematic}: no catcal_ota_core")
+        blocks = {cell: Path(args.blocks) / f"{cell}.spice" for _, cell in instances(core[1])}
+        for path in blocks.values():
             if not path.is_file():
                 raise WiresError(f"{path}: missing")
         rows = drawn_wiring(args.schematic, args.macro, blocks)
