@@ -84,23 +84,4 @@ xd4ap s4_pg s4_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=
 xd4bn s4_ng s4_pg vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.1885 ad=0.1885 ps=1.88 pd=1.88
 xd4bp s4_ng s4_pg vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18
 
-* wire estimates
-cw_in_vcm_b in_vcm_b vss 2f
-cw_s1_en s1_en vss 2f
-cw_s1_mid s1_mid vss 2f
-cw_s1_pg s1_pg vss 3f
-cw_s1_ng s1_ng vss 4f
-cw_s2_en s2_en vss 2f
-cw_s2_mid s2_mid vss 2f
-cw_s2_pg s2_pg vss 3f
-cw_s2_ng s2_ng vss 4f
-cw_fb_open_b fb_open_b vss 2f
-cw_s3_en s3_en vss 2f
-cw_s3_mid s3_mid vss 2f
-cw_s3_pg s3_pg vss 3f
-cw_s3_ng s3_ng vss 4f
-cw_s4_en s4_en vss 2f
-cw_s4_mid s4_mid vss 2f
-cw_s4_pg s4_pg vss 3f
-cw_s4_ng s4_ng vss 4f
 .ends cc_switches
