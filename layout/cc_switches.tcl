@@ -1,7 +1,8 @@
 # rows from north to south, slots from west to east. the inn side (s4, s3, fb_open) is the mirror
 # image of the inp side (s1, s2, in_vcm), so that both inputs see the same load and injection
 
-# transmission gates: the schematic's w 6 nfet and w 12 pfet, each drawn as two fingers
+# transmission gates, one finger each at the schematic's width. the lvt models are binned by finger
+# width, and two fingers of half the width raised Ron(S1) at ss_cold from 1330 to 1513 ohm
 set placement(switch_n) {
     {1 2 4 3}
 }
@@ -52,9 +53,6 @@ set width(switch_p) {1 12 2 12 3 12 4 12}
 set width(logic_p)  {S 1.26 T 1.26 A 2 B 1.3 I 0.84 F 0.84}
 set width(logic_n)  {P 0.42 Q 0.42 A 1 B 0.65 I 0.42 F 0.42}
 
-set rows {switch_n switch_p logic_p logic_n}
-set wells {switch_n psub switch_p nwell logic_p nwell logic_n psub}
-
 # metal3 lines of the inp side, west to east; the inn side mirrors them about vcm
 set lines {in_vcm -1.0 vin 0.75 s1_en 1.75 s1_pg 2.75 s1_ng 3.75 inp 5.0 in_vcm_b 6.25 s2_ng 7.5 s2_pg 8.5 s2_en 9.5}
 set mirror_names {in_vcm fb_open in_vcm_b fb_open_b vin out inp inn s1 s3 s2 s4}
@@ -71,7 +69,7 @@ set well_gap 1.0
 
 source ../../layout/common/shapes.tcl
 
-# names and places on the inn side
+# names on the inn side
 
 proc mirror_net {net} {
     global mirror_names
@@ -311,6 +309,18 @@ proc tap_ring {tap contact x1 y1 x2 y2} {
 foreach file [glob -nocomplain cc_switches*.mag cc_switches.gds] {
     file delete $file
 }
+
+# every symbol's nets and width mirror those of the symbol in the mirrored slot
+foreach group [array names placement] {
+    set symbols [lindex $placement($group) 0]
+    foreach symbol $symbols partner [lreverse $symbols] {
+        set nets [lmap net [dict get $terminals($group) $symbol] {mirror_net $net}]
+        if {$nets ne [dict get $terminals($group) $partner] || [symbol_width $group $symbol] != [symbol_width $group $partner]} {
+            error "$group: $partner is not the mirror image of $symbol"
+        }
+    }
+}
+
 drc off
 load cc_switches -silent
 set line_reach {}
