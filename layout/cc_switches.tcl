@@ -1,15 +1,15 @@
 # rows from north to south, slots from west to east. the inn side (s4, s3, fb_open) is the mirror
 # image of the inp side (s1, s2, in_vcm), so that both inputs see the same load and injection
 
-# transmission gates, one finger each at the schematic's width. the lvt models are binned by finger
+# transmission gates (G), one finger each at the schematic's width. the lvt models are binned by finger
 # width, and two fingers of half the width raised Ron(S1) at ss_cold from 1330 to 1513 ohm
 set placement(switch_n) {
-    {1 2 4 3}
+    {1G 2G 4G 3G}
 }
 set centroid(switch_n) none
 
 set placement(switch_p) {
-    {1 2 4 3}
+    {1G 2G 4G 3G}
 }
 set centroid(switch_p) none
 
@@ -26,8 +26,8 @@ set placement(logic_n) {
 set centroid(logic_n) none
 
 # terminals of each symbol: gate drain source
-set terminals(switch_n) {1 {s1_ng inp vin} 2 {s2_ng inp vcm} 3 {s3_ng inn out} 4 {s4_ng inn vcm}}
-set terminals(switch_p) {1 {s1_pg inp vin} 2 {s2_pg inp vcm} 3 {s3_pg inn out} 4 {s4_pg inn vcm}}
+set terminals(switch_n) {1G {s1_ng inp vin} 2G {s2_ng inp vcm} 3G {s3_ng inn out} 4G {s4_ng inn vcm}}
+set terminals(switch_p) {1G {s1_pg inp vin} 2G {s2_pg inp vcm} 3G {s3_pg inn out} 4G {s4_pg inn vcm}}
 set terminals(logic_p) {
     1S {in_vcm s1_mid vdd} 1T {s2_ng s1_en s1_mid} 1A {s1_en s1_pg vdd} 1B {s1_pg s1_ng vdd}
     2S {in_vcm_b s2_mid vdd} 2T {s1_ng s2_en s2_mid} 2A {s2_en s2_pg vdd} 2B {s2_pg s2_ng vdd}
@@ -48,8 +48,8 @@ set unit(switch_n) {nfet_01v8_lvt 0.15}
 set unit(switch_p) {pfet_01v8_lvt 0.35}
 set unit(logic_p)  {pfet_01v8 0.15}
 set unit(logic_n)  {nfet_01v8 0.15}
-set width(switch_n) {1 6 2 6 3 6 4 6}
-set width(switch_p) {1 12 2 12 3 12 4 12}
+set width(switch_n) {G 6}
+set width(switch_p) {G 12}
 set width(logic_p)  {S 1.26 T 1.26 A 2 B 1.3 I 0.84 F 0.84}
 set width(logic_n)  {P 0.42 Q 0.42 A 1 B 0.65 I 0.42 F 0.42}
 
@@ -138,7 +138,7 @@ proc slot_x {group} {
     set logic [lindex $placement(logic_n) 0]
     set result {}
     foreach symbol $symbols {
-        set columns [lsearch -all -glob $logic ${symbol}?]
+        set columns [lsearch -all -glob $logic [string index $symbol 0]?]
         set count [llength [lsearch -all -exact $symbols $symbol]]
         set centre [expr {([tcl::mathop::+ {*}$columns] / double([llength $columns]) + 0.5) * $slot_pitch}]
         set rank [llength [lsearch -all -exact [lrange $symbols 0 [llength $result]] $symbol]]
