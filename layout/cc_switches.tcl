@@ -195,10 +195,11 @@ proc reach_line {net y} {
 # one row: units, drains and sources up to tracks above, gates down to tracks below, every track to
 # its net's line, and the supply tracks to the sides of the row's ring. returns the row's bottom
 proc draw_row {group y_top supply_x} {
-    global placement terminals line_x track_pitch
+    global placement terminals unit line_x track_pitch
 
     set symbols [lindex $placement($group) 0]
     set xs [slot_x $group]
+    set offset [expr {[lindex $unit($group) 1] / 2.0 + 0.145}]
     lassign $supply_x supply_west supply_east
 
     # joints of each net on each side
@@ -208,7 +209,6 @@ proc draw_row {group y_top supply_x} {
     foreach symbol $symbols x $xs slot [lsearch -all $symbols *] {
         lassign [dict get $terminals($group) $symbol] gate drain source
         set side [drain_side $group $symbols $slot $x]
-        set offset [expr {[lindex $::unit($group) 1] / 2.0 + 0.145}]
         dict lappend joints(above) $source [expr {$x - $side * $offset}]
         dict lappend joints(above) $drain [expr {$x + $side * $offset}]
         dict lappend joints(below) $gate $x
@@ -229,12 +229,19 @@ proc draw_row {group y_top supply_x} {
         lassign [pack_lanes $spans] count($side) lanes($side)
     }
 
-    # heights: lane 0 of each side is the one nearest the units
+    # heights, with lane 0 of each side nearest the units. the generator's diffusion sits up to
+    # 0.18 um above the cell's origin, and its gate pad reaches 0.26 um below the diffusion
     set lowest_above [expr {$y_top - 0.2 - ($count(above) - 1) * $track_pitch}]
     set y_device [expr {$lowest_above - 0.6 - 0.18 - $widest / 2.0}]
     set first_gate [expr {$y_device - $widest / 2.0 - 0.26 - 0.6}]
-    set track_y(above) [lmap lane [lsearch -all [lrepeat $count(above) x] x] {expr {$lowest_above + $lane * $track_pitch}}]
-    set track_y(below) [lmap lane [lsearch -all [lrepeat $count(below) x] x] {expr {$first_gate - $lane * $track_pitch}}]
+    set track_y(above) {}
+    for {set lane 0} {$lane < $count(above)} {incr lane} {
+        lappend track_y(above) [expr {$lowest_above + $lane * $track_pitch}]
+    }
+    set track_y(below) {}
+    for {set lane 0} {$lane < $count(below)} {incr lane} {
+        lappend track_y(below) [expr {$first_gate - $lane * $track_pitch}]
+    }
 
     foreach symbol $symbols x $xs slot [lsearch -all $symbols *] {
         lassign [dict get $terminals($group) $symbol] gate drain source
@@ -244,7 +251,6 @@ proc draw_row {group y_top supply_x} {
         getcell $cell child 0 0
 
         set side [drain_side $group $symbols $slot $x]
-        set offset [expr {[lindex $::unit($group) 1] / 2.0 + 0.145}]
         foreach {net x_strap} [list $source [expr {$x - $side * $offset}] $drain [expr {$x + $side * $offset}]] {
             set y [lindex $track_y(above) [dict get $lanes(above) $net]]
             rect metal1 [expr {$x_strap - 0.115}] $y_device [expr {$x_strap + 0.115}] $y
@@ -347,7 +353,7 @@ set psub_sides [list [expr {$psub_x1 - $ring_width / 2.0}] [expr {$psub_x2 + $ri
 set pin_top 0.0
 set pin_height 1.0
 
-# gates' nfets, under the pins
+# transmission gates' nfets, under the pins
 set y [draw_row switch_n [expr {$pin_top - $pin_height - 0.3}] $psub_sides]
 
 # pfets in one nwell with its ntap ring
