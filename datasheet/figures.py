@@ -3,6 +3,7 @@
 
 import datetime
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -22,8 +23,10 @@ DOC = Path("doc/datasheet_figures.md")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 CORNER_PAIRS = [["tt", "ss_cold"], ["ss_hot", "ff_cold"]]
 AMPLITUDES = ["0.1", "0.2", "0.3", "0.4", "0.5", "0.6"]
-VIEW = "extracted cc_ota and cc_trimdac, other blocks schematic"
-DRAWN = ["cc_ota", "cc_trimdac"]
+VIEW = "every block extracted"
+BLOCKS = ["cc_bias", "cc_ota", "cc_trimdac", "cc_switches", "cc_comparator"]
+# signoff sim names the cells that it simulated from their schematic
+SCHEMATIC_LINE = re.compile(r"^Not a sign-off\. Schematic of (.*?); runs in ", re.M)
 
 # bench, corners, parameters
 FIGURE_RUNS = [
@@ -92,9 +95,14 @@ def split_run_name(name, corners):
     raise ValueError(f"run folder {name} names no corner of {', '.join(corners)}")
 
 
-def extracted(run):
-    log = (run / "post.log").read_text(errors="replace") if (run / "post.log").is_file() else ""
-    return all(f"extracted view of {cell} simulated" in log for cell in DRAWN)
+def extracted(bench, group):
+    """True when signoff's own line names none of the blocks among the cells it simulated from their schematic."""
+    log = ROOT / out_folder(bench, group).with_suffix(out_folder(bench, group).suffix + ".log")
+    match = SCHEMATIC_LINE.search(log.read_text(errors="replace")) if log.is_file() else None
+    if match is None:
+        return False
+    schematic = {cell.strip() for cell in match.group(1).split(",")}
+    return not schematic & set(BLOCKS)
 
 
 def collect_runs(bench, corners):
@@ -109,7 +117,7 @@ def collect_runs(bench, corners):
             figures = read_figures(run / "run.log")
             figures.update(read_figures(run / "post.log"))
             runs.append({"corner": corner, "parameters": parameters, "figures": figures, "folder": run,
-                         "extracted": extracted(run)})
+                         "extracted": extracted(bench, group)})
     return runs
 
 
@@ -139,7 +147,7 @@ def figure_rows(runs_by_bench):
                 continue
             if not run["extracted"]:
                 view = "**not extracted**"
-                missing.append(f"{bench} at {corner}, {load}F: no extracted view in post.log")
+                missing.append(f"{bench} at {corner}, {load}F: signoff names a block simulated from its schematic")
             values[corner] = run["figures"][figure]
 
         if len(values) == len(CORNERS):

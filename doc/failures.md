@@ -167,3 +167,33 @@ Runs here are `signoff run signoff/cc_ota.toml`, `signoff run signoff/cc_trimdac
   testbench filled in only in its own deck, so the controller never loaded and ngspice ran on. Fix:
   included files are copied into the run folder with $ROOT filled in, and a run whose log says that
   a library or file could not be opened fails.
+
+## Every block drawn, and the macro
+
+- **Phase margin 54.3° into 1.6 pF at ss_cold_lowrc** (ac testbench, cc_ota and cc_trimdac
+  extracted, 63.0° on the schematic). Deleting the wiring capacitors from the extracted netlist gave
+  back 61.9°. The largest shares were tl and tr (2.5°), the DAC's bit lines (2.3°, mostly 20 fF
+  between bit 4 and bit 5, which couples tl to tr at code 32) and gl and gr (1.8°). A wider bit-track
+  pitch (0.6 to 1.0 µm) changed nothing, because the coupling sat in the drain straps that cross the
+  tracks and in the exit lines. Fix: the level-shift bypass capacitors doubled to 0.8 pF (w = 14,
+  l = 28), because the gates and wiring on gl and gr divided the coupling down, and the bit tracks
+  ordered by unit count with bit 5's exit line beside the half unit's. The margin is 55.9° with those
+  two blocks extracted and 56.1° with all five.
+- **The macro read from the blocks' .mag files had 154 poly width errors, and LVS found the DAC's
+  control gates open.** Magic saves the cells of the kit's generators at 10 nm and rounds their 5 nm
+  edges. Fix: the macro reads each block from its GDS.
+- **Top-level wiring of 28 to 44 fF on tl, tr, inp, inn and vbn** in the first macro, a single row
+  with one channel, against estimates of 3 to 8 fF (`make wires`). cc_ota's lines face east, while the
+  switches sat west of it and the DAC's tl and tr pins at its far side. Fix: two rows about the
+  channel, the DAC turned left to right so that its steering faces cc_ota's lines, and cc_switches
+  and cc_bias upside down over cc_ota with their pins facing the channel. tl and tr fell to 10 and
+  11 fF.
+- **Straps of inp and inn met** when cc_switches first sat over cc_ota's lines, because each line's
+  strap rises past the tracks of the other row. The script's own check stopped it. Fix: cc_switches
+  ends west of cc_ota's lines.
+- **Ron(S1) rose from 1330 to 1513 Ω at ss_cold** when the w = 6 nfet and w = 12 pfet of each gate
+  were drawn as two fingers, because the lvt models are binned by finger width. Fix: one finger at
+  the schematic's width. The extracted Ron equals the schematic's.
+- **The narrow-nfet fault broke the switches' layout build** instead of the row, because it narrowed
+  S1 alone and the script refuses a slot that does not mirror its partner. Fix: the fault narrows
+  the one width shared by the four gates, in the drawing and the schematic.
