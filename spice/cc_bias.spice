@@ -67,9 +67,4 @@ xunit14 vbd vbd vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 as=0.1218 ad=0.1
 xunit15 vbd vbd vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xunit16 vbd vbd vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* wire estimates
-cw_pgate pgate vss 2f
-cw_nir nir vss 3f
-cw_pcell pcell vss 3f
-cw_cell_source cell_source vss 2f
 .ends cc_bias
