@@ -25,9 +25,20 @@ set placement(pdac) {
 }
 set centroid(pdac) common
 
-# dac reference diode, 17 native units in one column between dummy rows
+# dac reference diode, 17 native units in two columns between dummy rows. the odd slot is a filler
+# dummy at the top of the second column, which leaves the units' centroid a quarter pitch low
 set placement(reference) {
-    {D} {U} {U} {U} {U} {U} {U} {U} {U} {U} {U} {U} {U} {U} {U} {U} {U} {U} {D}
+    {D D}
+    {U D}
+    {U U}
+    {U U}
+    {U U}
+    {U U}
+    {U U}
+    {U U}
+    {U U}
+    {U U}
+    {D D}
 }
 set centroid(reference) centred
 
@@ -372,59 +383,91 @@ via via1 $x_tap [expr {$ring_y2 + $ring_width / 2.0}]
 track_to_line vss $x_tap [expr {$ring_y2 + $ring_width / 2.0}]
 set strip_top [expr {$ring_y1 - $ring_width - 1.5}]
 
-# native reference column below the substrate ring, its own thick-oxide tap ring around it
-set units [expr {[llength $placement(reference)] - 2}]
+# native reference array below the substrate ring, in its own thick-oxide tap ring. sources face a
+# tap between the two columns and drains face out; column a's drains lie on the left
+set rows [llength $placement(reference)]
 set half_l [expr {$native_l / 2}]
 set contact_x [expr {$half_l + 0.145}]
 set diff_end [expr {$half_l + 0.29}]
+set tap_gap 0.4
 set tap_width 0.6
-set x_native [expr {$x_left + $diff_end + 1.0 + $tap_width}]
-set top_tap_y2 [expr {$strip_top}]
+set column_x [list [expr {$x_left + $diff_end + $tap_gap + $tap_width}]]
+lappend column_x [expr {[lindex $column_x 0] + 2 * $diff_end + 2 * $tap_gap + $tap_width}]
+set drain_side {-1 1}
+
+# row heights from the top: dummy row, unit rows 1 um apart, dummy row, with a wider gap at each
+# dummy row for the strips that contact the gates
+set top_tap_y2 $strip_top
 set top_tap_y1 [expr {$top_tap_y2 - $tap_width}]
 set top_strip_y [expr {$top_tap_y1 - 0.62}]
-set top_dummy_y [expr {$top_strip_y - 0.58}]
-set last_unit_y [expr {$top_dummy_y - $native_gap}]
-set first_unit_y [expr {$last_unit_y - ($units - 1) * $native_pitch}]
-set bottom_dummy_y [expr {$first_unit_y - $native_gap}]
+set row_y [list [expr {$top_strip_y - 0.58}]]
+for {set row 1} {$row < $rows - 1} {incr row} {
+    lappend row_y [expr {[lindex $row_y 0] - $native_gap - ($row - 1) * $native_pitch}]
+}
+lappend row_y [expr {[lindex $row_y end] - $native_gap}]
+set bottom_dummy_y [lindex $row_y end]
 set bottom_strip_y [expr {$bottom_dummy_y - 0.75}]
 set bottom_tap_y2 [expr {$bottom_strip_y - 0.45}]
 set bottom_tap_y1 [expr {$bottom_tap_y2 - $tap_width}]
-
-native_unit $x_native $bottom_dummy_y
-native_unit $x_native $top_dummy_y
-for {set index 0} {$index < $units} {incr index} {
-    native_unit $x_native [expr {$first_unit_y + $index * $native_pitch}]
-}
-
-# unit gates joined through the column and contacted in the gap above the bottom dummy
 set gate_y1 [expr {$bottom_dummy_y + 0.68}]
 set gate_y2 [expr {$bottom_dummy_y + 0.85}]
-native_gate_contact $x_native $gate_y1 $gate_y2
-rect poly [expr {$x_native - $half_l}] $gate_y2 [expr {$x_native + $half_l}] [expr {$last_unit_y - 0.3}]
 
-# dummy gates contacted outside the column
-native_gate_contact $x_native $bottom_strip_y [expr {$bottom_strip_y + 0.17}]
-native_gate_contact $x_native $top_strip_y [expr {$top_strip_y + 0.17}]
-rect poly [expr {$x_native - $half_l}] [expr {$bottom_strip_y + 0.17}] [expr {$x_native + $half_l}] [expr {$bottom_dummy_y - 0.3}]
-rect poly [expr {$x_native - $half_l}] [expr {$top_dummy_y + 0.3}] [expr {$x_native + $half_l}] $top_strip_y
+foreach x $column_x side $drain_side column {0 1} {
+    set x_drain [expr {$x + $side * $contact_x}]
+    for {set row 0} {$row < $rows} {incr row} {
+        native_unit $x [lindex $row_y $row]
+    }
 
-# drains on the right join the gate contact as vbd; sources and dummy drains go to vss
-set x_drain [expr {$x_native + $contact_x}]
-set x_source [expr {$x_native - $contact_x}]
-rect metal1 [expr {$x_drain - 0.115}] [expr {$gate_y1 - 0.05}] [expr {$x_drain + 0.115}] [expr {$last_unit_y + 0.21}]
-rect metal1 [expr {$x_native + $half_l - 0.2}] [expr {$gate_y1 - 0.05}] $x_drain [expr {$gate_y2 + 0.05}]
-rect metal1 [expr {$x_drain - 0.115}] [expr {$bottom_strip_y - 0.05}] [expr {$x_drain + 0.115}] $bottom_dummy_y
-rect metal1 [expr {$x_drain - 0.115}] $top_dummy_y [expr {$x_drain + 0.115}] [expr {$top_strip_y + 0.22}]
+    # poly joins rows of one symbol, so units share the gate contacted below them and a filler
+    # dummy shares the top dummy's
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        set upper [lindex $row_y $row]
+        set lower [lindex $row_y [expr {$row + 1}]]
+        if {[lindex $placement(reference) $row $column] eq [lindex $placement(reference) [expr {$row + 1}] $column]} {
+            rect poly [expr {$x - $half_l}] [expr {$lower + 0.3}] [expr {$x + $half_l}] [expr {$upper - 0.3}]
+        }
+    }
 
-set left_tap_x2 [expr {$x_native - $diff_end - 0.4}]
+    # unit gates, contacted above the bottom dummy and joined to the drains beside them
+    set highest_unit ""
+    for {set row [expr {$rows - 2}]} {$row > 0} {incr row -1} {
+        if {[lindex $placement(reference) $row $column] eq "U"} {
+            set highest_unit [lindex $row_y $row]
+        }
+    }
+    native_gate_contact $x $gate_y1 $gate_y2
+    rect poly [expr {$x - $half_l}] $gate_y2 [expr {$x + $half_l}] [expr {[lindex $row_y end-1] - 0.3}]
+    rect metal1 [expr {min($x_drain, $x + $side * ($half_l - 0.2))}] [expr {$gate_y1 - 0.05}] \
+        [expr {max($x_drain, $x + $side * ($half_l - 0.2))}] [expr {$gate_y2 + 0.05}]
+    rect metal1 [expr {$x_drain - 0.115}] [expr {$gate_y1 - 0.05}] [expr {$x_drain + 0.115}] [expr {$highest_unit + 0.21}]
+    via via1 $x [expr {($gate_y1 + $gate_y2) / 2.0}]
+
+    # dummy gates contacted outside the array, dummy drains to the vss strips
+    native_gate_contact $x $bottom_strip_y [expr {$bottom_strip_y + 0.17}]
+    native_gate_contact $x $top_strip_y [expr {$top_strip_y + 0.17}]
+    rect poly [expr {$x - $half_l}] [expr {$bottom_strip_y + 0.17}] [expr {$x + $half_l}] [expr {$bottom_dummy_y - 0.3}]
+    rect poly [expr {$x - $half_l}] [expr {[lindex $row_y 0] + 0.3}] [expr {$x + $half_l}] $top_strip_y
+    rect metal1 [expr {$x_drain - 0.115}] [expr {$bottom_strip_y - 0.05}] [expr {$x_drain + 0.115}] $bottom_dummy_y
+    set lowest_dummy [lindex $row_y 0]
+    for {set row 1} {$row < $rows - 1 && [lindex $placement(reference) $row $column] eq "D"} {incr row} {
+        set lowest_dummy [lindex $row_y $row]
+    }
+    rect metal1 [expr {$x_drain - 0.115}] [expr {$lowest_dummy - 0.21}] [expr {$x_drain + 0.115}] [expr {$top_strip_y + 0.22}]
+}
+
+# taps: a ring and a column between the sources, all on vss with the sources
+lassign $column_x column_a column_b
+set left_tap_x2 [expr {$column_a - $diff_end - $tap_gap}]
 set left_tap_x1 [expr {$left_tap_x2 - $tap_width}]
-set right_tap_x1 [expr {$x_native + $diff_end + 0.4}]
+set right_tap_x1 [expr {$column_b + $diff_end + $tap_gap}]
 set right_tap_x2 [expr {$right_tap_x1 + $tap_width}]
+set middle_tap_x1 [expr {$column_a + $diff_end + $tap_gap}]
 native_tap $left_tap_x1 $bottom_tap_y1 $right_tap_x2 $bottom_tap_y2
 native_tap $left_tap_x1 $top_tap_y1 $right_tap_x2 $top_tap_y2
 native_tap $left_tap_x1 $bottom_tap_y1 $left_tap_x2 $top_tap_y2
 native_tap $right_tap_x1 $bottom_tap_y1 $right_tap_x2 $top_tap_y2
-rect metal1 [expr {$left_tap_x1 + 0.05}] $bottom_tap_y1 [expr {$x_source + 0.115}] $top_tap_y2
+native_tap $middle_tap_x1 $bottom_tap_y1 [expr {$middle_tap_x1 + $tap_width}] $top_tap_y2
+rect metal1 [expr {$column_a + $contact_x - 0.115}] $bottom_tap_y1 [expr {$column_b - $contact_x + 0.115}] $top_tap_y2
 foreach {y1 y2} [list $bottom_tap_y1 [expr {$bottom_strip_y + 0.22}] [expr {$top_strip_y - 0.05}] $top_tap_y2] {
     rect metal1 [expr {$left_tap_x1 + 0.05}] $y1 [expr {$right_tap_x2 - 0.05}] $y2
 }
@@ -469,10 +512,10 @@ set bus_y2 [expr {$bottom_tap_y2}]
 set bus_y1 [expr {$bottom_tap_y1 + 0.05}]
 rect metal1 [expr {$x_strap - 0.15}] $bus_y1 [expr {$x_strap + 0.15}] [expr {[segment_y $last] + 0.125}]
 
-# gate link below the resistor, nir above and iref below
+# gate link right of the resistor, nir above and iref below
 set link_cell [generated cc_bias_res_generic_po_w0p5_l1 res_generic_po {w 0.5 l 1 guard 0}]
-set link_x $resistor_x
-set link_y [expr {$resistor_y - 5.5}]
+set link_x [expr {$x_strap + 2.0}]
+set link_y [expr {$resistor_y - 5.0}]
 place $link_cell $link_x $link_y
 
 # vss bus under the strip, out to its channel line
@@ -484,9 +527,8 @@ via via2 $x_bus $y_bus
 reach_line vss $y_bus
 
 # strip nets out to their channel lines
-set y_vbd [expr {$first_unit_y + ($units / 2) * $native_pitch}]
-via via1 $x_drain $y_vbd
-track_to_line vbd [expr {$x_drain - 0.16}] $y_vbd
+set y_vbd [expr {($gate_y1 + $gate_y2) / 2.0}]
+track_to_line vbd [expr {$column_a - 0.16}] $y_vbd
 via via1 $left_head [segment_y 1]
 track_to_line cell_source [expr {$left_head - 0.16}] [segment_y 1]
 foreach {net y} [list nir [expr {$link_y + 1.6}] iref [expr {$link_y - 1.6}]] {
