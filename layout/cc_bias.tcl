@@ -472,7 +472,7 @@ foreach {y1 y2} [list $bottom_tap_y1 [expr {$bottom_strip_y + 0.22}] [expr {$top
     rect metal1 [expr {$left_tap_x1 + 0.05}] $y1 [expr {$right_tap_x2 - 0.05}] $y2
 }
 
-# source resistor right of the column, turned to lie along x. from the generator's drawing, the
+# source resistor right of the array, turned to lie along x. from the generator's drawing, the
 # segments are 0.83 um apart and their heads reach 2.105 um beyond the body
 set resistor_cell [generated cc_bias_res_high_po_0p35_l[string map {. p} $resistor_length] res_high_po_0p35 \
     [list l $resistor_length nx [expr {$resistor_segments + 2}] guard 0]]
@@ -568,6 +568,5 @@ drc check
 drc catchup
 foreach {rule places} [drc listall why] {
     puts "drc: [llength $places] x $rule"
-    puts "  [lrange $places 0 3]"
 }
 quit -noprompt
