@@ -396,8 +396,11 @@ lappend column_x [expr {[lindex $column_x 0] + 2 * $diff_end + 2 * $tap_gap + $t
 set drain_side {-1 1}
 
 # row heights from the top: dummy row, unit rows 1 um apart, dummy row, with a wider gap at each
-# dummy row for the strips that contact the gates
-set top_tap_y2 $strip_top
+# dummy row for the strips that contact the gates. the array sits at the bottom of a strip at least
+# tall enough for the resistor, the link and their joints above the vbd run
+set array_height [expr {2 * $tap_width + 0.62 + 0.58 + 2 * $native_gap + ($rows - 3) * $native_pitch + 0.75 + 0.45}]
+set strip_height [expr {max($array_height, 13.5)}]
+set top_tap_y2 [expr {$strip_top - $strip_height + $array_height}]
 set top_tap_y1 [expr {$top_tap_y2 - $tap_width}]
 set top_strip_y [expr {$top_tap_y1 - 0.62}]
 set row_y [list [expr {$top_strip_y - 0.58}]]
@@ -479,7 +482,7 @@ set resistor_cell [generated cc_bias_res_high_po_0p35_l[string map {. p} $resist
 set head_inner [expr {$resistor_length / 2.0 - 0.055}]
 set head_outer [expr {$head_inner + 2.105}]
 set resistor_x [expr {$right_tap_x2 + 3.0 + $head_outer}]
-set resistor_y [expr {$top_tap_y2 - 3.0}]
+set resistor_y [expr {$strip_top - 3.0}]
 at $resistor_x $resistor_y $resistor_x $resistor_y
 getcell $resistor_cell 90 child 0 0
 
