@@ -197,3 +197,13 @@ Runs here are `signoff run signoff/cc_ota.toml`, `signoff run signoff/cc_trimdac
 - **The narrow-nfet fault broke the switches' layout build** instead of the row, because it narrowed
   S1 alone and the script refuses a slot that does not mirror its partner. Fix: the fault narrows
   the one width shared by the four gates, in the drawing and the schematic.
+- **LU.2 at 63 places in cc_bias**: the fingers between the two rows of the ΔVgs/R cell lay more than
+  15 µm from the substrate ring. Fix: a tap strip between the rows, joined to the ring.
+- **LVS refused the bias resistor at l = 104.34 against 107**, drawn as six segments shortened to
+  cancel their extra end contacts, because the length is compared within 1 %. The generator's own
+  meander extracts 103.5 and 102.6 for six segments of 17.83 and 18.42, so it cannot reach 107 either.
+  Fix: three segments of 35.67 that sum to 107. Their two extra end contacts (590 Ω each in the kit's
+  model) leave the tail 1.4 % low at tt (bias_tail testbench, 9.44 against 9.59 µA a unit).
+- **The bias fault's layout failed LVS**: with two reference units the array shrank under the
+  resistor and the link, and the vbd run shorted onto the cell_source via. Fix: the strip keeps a
+  height of at least 13.5 µm whatever the array's. The drawn 17-unit block is unchanged by this.
