@@ -49,18 +49,4 @@ xl2a qb rn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436
 xl2b qb q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xl2c qb rn l2_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xl2d l2_mid q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-
-* wire estimates
-cw_tail tail vss 2f
-cw_x1 x1 vss 2f
-cw_x2 x2 vss 2f
-cw_outn outn vss 3f
-cw_outp outp vss 3f
-cw_on1 on1 vss 2f
-cw_op1 op1 vss 2f
-cw_sn sn vss 2f
-cw_rn rn vss 2f
-cw_qb qb vss 2f
-cw_l1_mid l1_mid vss 2f
-cw_l2_mid l2_mid vss 2f
 .ends cc_comparator
