@@ -4,6 +4,10 @@ set placement(pair) {
 }
 set centroid(pair) common
 
+# the drains of each A and its B face each other, so every drain strap has a tail strap on one side
+# and one of the other drain on the other, and the dummies border sources alone
+set drain_facing(pair) {west east west east west east}
+
 # latch and precharge devices, each side the mirror image of the other about the pair's axis
 set placement(latch_n) {
     {m3 m4}
@@ -81,18 +85,24 @@ set unit(buffer_right)    {nfet_01v8 0.42 0.15}
 
 # regions from north to south, each in its own tap ring. a band is one row of groups, west to east,
 # with the side its gate contacts face; the pair is at the north, beneath the input pins, and the
-# clocked devices and the logic are kept a band or more away from it
+# clocked devices and the logic are kept a band or more away from it. the precharge gates face away
+# from the latch gates, so that no clk track runs beside an outn or outp track
 set regions {
     {psubdiff {{north pair} {south latch_n} {south tail}}}
-    {nsubdiff {{north {precharge_left latch_p precharge_right}} {south logic_p}}}
+    {nsubdiff {{north {precharge_left precharge_right}} {south latch_p} {south logic_p}}}
     {psubdiff {{north {buffer_left nand_n buffer_right}}}}
 }
 
-# metal3 lines either side of the rings, from the rings outward ("-" leaves a slot free, so that
-# the pins stay 1.5 um apart); the tail runs on the axis and the inputs drop from their pins
-set west_lines {x1 outn on1 sn q - vss}
-set east_lines {x2 outp op1 rn qb vdd - clk}
+# metal3 lines either side of the rings, from the rings outward ("-" leaves a slot free). the supply
+# lines run between the latch outputs and the lines of q and clk, which pass the whole height on
+# their way to the pins; the tail runs on the axis and the inputs drop from their pins
+set west_lines {x1 outn vss on1 sn q}
+set east_lines {x2 outp vdd op1 rn qb - clk}
 set fixed_lines {tail 0.0 inp -1.6 inn 1.6}
+
+# nets of the two halves, in mirrored pairs; every track spans the mirror image of its partner's
+# too, and a net without a partner its own, so that each side crosses the same lines
+set mirrored {x1 x2 outn outp on1 op1 sn rn q qb inp inn l1_mid l2_mid}
 set ports {vdd vss inp inn clk q}
 
 set track_pitch 0.8
@@ -156,26 +166,29 @@ proc band_width {groups} {
     return $width
 }
 
-# slots of a band centred on the axis: group, symbol, x
+# slots of a band centred on the axis: group, symbol, x and the side its drain faces (1 for east).
+# without a drain_facing list a drain faces away from the axis, so each device is the mirror image
+# of its opposite
 proc band_slots {groups} {
-    global placement
+    global placement drain_facing
     set x [expr {-[band_width $groups] / 2}]
     set slots {}
     foreach group $groups {
         set pitch [group_pitch $group]
         set index 0
         foreach symbol [lindex $placement($group) 0] {
-            lappend slots [list $group $symbol [expr {$x + ($index + 0.5) * $pitch}]]
+            set x_slot [expr {$x + ($index + 0.5) * $pitch}]
+            if {[info exists drain_facing($group)]} {
+                set side [expr {[lindex $drain_facing($group) $index] eq "east" ? 1 : -1}]
+            } else {
+                set side [expr {$x_slot < 0 ? -1 : 1}]
+            }
+            lappend slots [list $group $symbol $x_slot $side]
             incr index
         }
         set x [expr {$x + [group_width $group] + $::group_gap}]
     }
     return $slots
-}
-
-# drains face away from the axis, so each device is the mirror image of its opposite
-proc drain_side {x} {
-    return [expr {$x < 0 ? -1 : 1}]
 }
 
 proc line_x {net} {
@@ -187,22 +200,38 @@ proc line_x {net} {
 }
 
 # tracks of one side of a band on levels from the devices outward, the shortest nearest; tracks that
-# do not overlap share a level, as the mirrored nets of the two halves do
-proc allocate {joints} {
-    global track_clearance
-    set spans {}
+# do not overlap share a level, as the mirrored nets of the two halves do. of two equal tracks the
+# one of the first side goes nearer, and the bands alternate it, so neither half keeps the inner level
+proc allocate {joints first} {
+    global track_clearance mirrored
+    set reach {}
     dict for {net places} $joints {
         set line [line_x $net]
         if {$line ne ""} {
             lappend places $line
         }
-        set low [expr {[tcl::mathfunc::min {*}$places] - 0.2}]
-        set high [expr {[tcl::mathfunc::max {*}$places] + 0.2}]
+        dict set reach $net [list [expr {[tcl::mathfunc::min {*}$places] - 0.2}] [expr {[tcl::mathfunc::max {*}$places] + 0.2}]]
+    }
+    set partners [concat $mirrored [lreverse $mirrored]]
+    set spans {}
+    dict for {net extent} $reach {
+        lassign $extent low high
+        set partner [expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}]
+        if {[dict exists $reach $partner]} {
+            lassign [dict get $reach $partner] partner_low partner_high
+            set low [expr {min($low, -$partner_high)}]
+            set high [expr {max($high, -$partner_low)}]
+        }
         lappend spans [list $net $low $high [expr {$high - $low}]]
     }
     set levels {}
     set taken {}
-    foreach span [lsort -real -index 3 [lsort -real -index 1 $spans]] {
+    if {$first eq "west"} {
+        set order [lsort -real -index 1 $spans]
+    } else {
+        set order [lsort -real -decreasing -index 2 $spans]
+    }
+    foreach span [lsort -real -index 3 $order] {
         lassign $span net low high
         set level 0
         while {1} {
@@ -251,6 +280,7 @@ foreach file [glob -nocomplain cc_comparator*.mag cc_comparator.gds] {
 drc off
 load cc_comparator -silent
 set line_joints {}
+set band_count 0
 
 # one band from y_top down: devices, straps to their tracks, tracks to their lines.
 # returns the band's bottom edge
@@ -264,17 +294,18 @@ proc draw_band {side groups y_top} {
     set reach_north 0.0
     set reach_south 0.0
     foreach slot $slots {
-        lassign $slot group symbol x
+        lassign $slot group symbol x side_drain
         set shape $unit_shape([unit_cell $group $side])
         lassign [dict get $::terminals($group) $symbol] gate drain source
-        set offset [expr {[drain_side $x] * [dict get $shape offset]}]
+        set offset [expr {$side_drain * [dict get $shape offset]}]
         dict lappend gate_joints $gate $x
         dict lappend diffusion_joints $drain [expr {$x + $offset}]
         dict lappend diffusion_joints $source [expr {$x - $offset}]
         set reach_north [expr {max($reach_north, [dict get $shape top])}]
         set reach_south [expr {max($reach_south, [dict get $shape bottom])}]
     }
-    set levels [dict create $side [allocate $gate_joints] $other [allocate $diffusion_joints]]
+    set first [expr {[incr ::band_count] % 2 ? "west" : "east"}]
+    set levels [dict create $side [allocate $gate_joints $first] $other [allocate $diffusion_joints $first]]
     set count {}
     foreach face {north south} {
         set highest -1
@@ -303,14 +334,14 @@ proc draw_band {side groups y_top} {
 
     # devices and straps
     foreach slot $slots {
-        lassign $slot group symbol x
+        lassign $slot group symbol x side_drain
         set cell [unit_cell $group $side]
         set shape $unit_shape($cell)
         at $x $y_device $x $y_device
         getcell $cell child 0 0
 
         lassign [dict get $::terminals($group) $symbol] gate drain source
-        set offset [expr {[drain_side $x] * [dict get $shape offset]}]
+        set offset [expr {$side_drain * [dict get $shape offset]}]
         set y_contact [expr {$y_device + [dict get $shape contact]}]
         foreach net [list $drain $source] x_strap [list [expr {$x + $offset}] [expr {$x - $offset}]] {
             set y_track [dict get $track_y $other $net]
