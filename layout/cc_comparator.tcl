@@ -4,8 +4,9 @@ set placement(pair) {
 }
 set centroid(pair) common
 
-# the drains of each A and its B face each other, so every drain strap has a tail strap on one side
-# and one of the other drain on the other, and the dummies border sources alone
+# each A faces its B drain to drain, so that x1 and x2 see the same neighbours (a tail strap and the
+# other drain) and the dummies border sources only. a fF more on one of them moves the trip point
+# by millivolts
 set drain_facing(pair) {west east west east west east}
 
 # latch and precharge devices, each side the mirror image of the other about the pair's axis
@@ -83,10 +84,9 @@ set unit(buffer_left)     {nfet_01v8 0.42 0.15}
 set unit(nand_n)          {nfet_01v8 0.84 0.15}
 set unit(buffer_right)    {nfet_01v8 0.42 0.15}
 
-# regions from north to south, each in its own tap ring. a band is one row of groups, west to east,
-# with the side its gate contacts face; the pair is at the north, beneath the input pins, and the
-# clocked devices and the logic are kept a band or more away from it. the precharge gates face away
-# from the latch gates, so that no clk track runs beside an outn or outp track
+# regions from north to south, each in its own tap ring, and their bands: one row of groups each,
+# west to east, with the side their gate contacts face. the precharge gates face away from the
+# latch gates, so that no clk track runs beside an outn or outp track
 set regions {
     {psubdiff {{north pair} {south latch_n} {south tail}}}
     {nsubdiff {{north {precharge_left precharge_right}} {south latch_p} {south logic_p}}}
@@ -105,6 +105,7 @@ set fixed_lines {tail 0.0 inp -1.6 inn 1.6}
 set mirrored {x1 x2 outn outp on1 op1 sn rn q qb inp inn l1_mid l2_mid}
 set ports {vdd vss inp inn clk q}
 
+# pitches and clearances (um)
 set track_pitch 0.8
 set track_clearance 0.6
 set line_pitch 1.0
