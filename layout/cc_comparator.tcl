@@ -95,14 +95,18 @@ set regions {
 
 # metal3 lines either side of the rings, from the rings outward ("-" leaves a slot free). the supply
 # lines run between the latch outputs and the lines of q and clk, which pass the whole height on
-# their way to the pins; the tail runs on the axis and the inputs drop from their pins
-set west_lines {x1 outn vss on1 sn q}
-set east_lines {x2 outp vdd op1 rn qb - clk}
-set fixed_lines {tail 0.0 inp -1.6 inn 1.6}
+# their way to the pins. the tail runs on the axis, the inputs drop from their pins, and the logic's
+# inner nets rise over their own devices, where no other line runs
+set west_lines {x1 outn vss - q}
+set east_lines {x2 outp vdd - clk}
+set fixed_lines {tail 0.0 inp -1.6 inn 1.6 on1 -3.75 op1 3.75 sn -2.5 rn 2.5 qb 1.25}
 
-# nets of the two halves, in mirrored pairs; every track spans the mirror image of its partner's
-# too, and a net without a partner its own, so that each side crosses the same lines
-set mirrored {x1 x2 outn outp on1 op1 sn rn q qb inp inn l1_mid l2_mid}
+# nets of the two halves in mirrored pairs, and the nets they share. a track of the first spans the
+# mirror image of its partner's too, one of the second its own, so that each half crosses the same
+# lines. q and qb are paired because the q tracks cross the outn line on their way to the pin. the
+# buffer nets keep short tracks
+set mirrored {x1 x2 outn outp inp inn q qb}
+set centred {clk tail vdd vss}
 set ports {vdd vss inp inn clk q}
 
 # pitches and clearances (um)
@@ -204,7 +208,7 @@ proc line_x {net} {
 # do not overlap share a level, as the mirrored nets of the two halves do. of two equal tracks the
 # one of the first side goes nearer, and the bands alternate it, so neither half keeps the inner level
 proc allocate {joints first} {
-    global track_clearance mirrored
+    global track_clearance mirrored centred
     set reach {}
     dict for {net places} $joints {
         set line [line_x $net]
@@ -218,7 +222,7 @@ proc allocate {joints first} {
     dict for {net extent} $reach {
         lassign $extent low high
         set partner [expr {[dict exists $partners $net] ? [dict get $partners $net] : $net}]
-        if {[dict exists $reach $partner]} {
+        if {($net in $centred || $partner ne $net) && [dict exists $reach $partner]} {
             lassign [dict get $reach $partner] partner_low partner_high
             set low [expr {min($low, -$partner_high)}]
             set high [expr {max($high, -$partner_low)}]
