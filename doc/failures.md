@@ -207,3 +207,15 @@ Runs here are `signoff run signoff/cc_ota.toml`, `signoff run signoff/cc_trimdac
 - **The bias fault's layout failed LVS**: with two reference units the array shrank under the
   resistor and the link, and the vbd run shorted onto the cell_source via. Fix: the strip keeps a
   height of at least 13.5 µm whatever the array's. The drawn 17-unit block is unchanged by this.
+- **The comparator's trip point moved from −6.45 to −12.2 mV at tt** on its first extraction. The
+  precharge and latch pfets shared one band, so the clk track ran beside the outp gate track alone
+  (1.11 fF against 0.30 fF to outn). Fix: the precharge pfets in a band of their own with their gates
+  facing away from the latch's, each mirrored track spanning its partner's image, and the supplies
+  between the latch outputs and the q and clk lines. The trip point came back to −7.9 mV.
+- **x1 and x2 of the comparator carried unequal capacitance**, first from the tail straps beside x2
+  and then from the vss dummies beside x1 (on the schematic 1 fF on x1 moves the trip point by 9 mV).
+  Fix: each A finger faces its B finger drain to drain, and the inner track level alternates between
+  the halves from band to band. x1 and x2 both carry 11.87 fF.
+- **The comparator's resolve time rose from 0.79 to 2.09 ns at tt**, because the buffer and latch nets
+  ran out to lines in the side channels (9 to 13 fF against estimates of 2 fF). Fix: those nets rise
+  over their own devices. The resolve time is 1.72 ns at tt (comparator testbench, extracted).
