@@ -7,8 +7,8 @@ set blocks {
     xota  cc_ota        south 0 0.0   {vdd vdd vss vss inp inp inn inn out out vbn vbn tl tl tr tr}
     xdac  cc_trimdac    south h 80.0  {vdd vdd vss vss vbd vbd c0 c0 c1 c1 c2 c2 c3 c3 c4 c4 c5 c5 half half tl tl tr tr}
     xcmp  cc_comparator north 0 0.0   {vdd vdd vss vss inp out inn vcm clk cmp_clk q cmp}
-    xsw   cc_switches   north v 35.5  {vdd vdd vss vss vin vin vcm vcm out out inp inp inn inn in_vcm in_vcm fb_open fb_open}
-    xbias cc_bias       north v 70.6  {vdd vdd vss vss iref iref vbn vbn vbd vbd}
+    xsw   cc_switches   north v 29.5  {vdd vdd vss vss vin vin vcm vcm out out inp inp inn inn in_vcm in_vcm fb_open fb_open}
+    xbias cc_bias       north v 64.6  {vdd vdd vss vss iref iref vbn vbn vbd vbd}
 }
 
 # channel tracks from south to north, each a net and its width. vss parts the output and the

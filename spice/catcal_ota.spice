@@ -19,12 +19,12 @@ xdac vdd vss vbd c0 c1 c2 c3 c4 c5 half tl tr cc_trimdac
 xsw vdd vss vin vcm out inp inn_sw in_vcm fb_open cc_switches
 xcmp vdd vss out vcm cmp_clk cmp cc_comparator
 
-* wire estimates between blocks
-cw_vbn vbn vss 5f
-cw_vbd vbd vss 8f
-cw_inp inp vss 3f
-cw_inn inn_sw vss 3f
-cw_tl tl vss 4f
-cw_tr tr vss 4f
-cw_out out vss 6f
+* wire estimates between blocks, each at least the drawn macro's top-level wiring (make wires)
+cw_vbn vbn vss 25f
+cw_vbd vbd vss 10f
+cw_inp inp vss 25f
+cw_inn inn_sw vss 22f
+cw_tl tl vss 12f
+cw_tr tr vss 14f
+cw_out out vss 28f
 .ends catcal_ota_core
