@@ -3,7 +3,7 @@ import os
 
 import pya
 
-WIDTH = 800
+LONGEST = 800
 
 gds = gds  # noqa: F821, given by -rd
 png = png  # noqa: F821, given by -rd
@@ -18,8 +18,10 @@ view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
 
-# height follows the cell's aspect
+# the longer side takes LONGEST pixels and the other follows the cell's aspect
 box = view.active_cellview().cell.dbbox()
-height = max(200, int(WIDTH * box.height() / box.width()))
-view.save_image(png, WIDTH, height)
-print(f"{png}: {WIDTH} x {height}, cell {box.width():.1f} x {box.height():.1f} um")
+scale = LONGEST / max(box.width(), box.height())
+width = max(200, int(box.width() * scale))
+height = max(200, int(box.height() * scale))
+view.save_image(png, width, height)
+print(f"{png}: {width} x {height}, cell {box.width():.1f} x {box.height():.1f} um")
