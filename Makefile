@@ -89,11 +89,18 @@ noise-contributors: all
 	signoff sim design/schematic.toml noise_contributors --schematic --corner ss_hot --at cload=2p
 	grep -h '^contributor' build/signoff/schematic.sim.noise_contributors/spec/noise_contributors/*/run.log
 
-# every configuration runs and the pending list is printed before the verdict counts
+# every configuration runs, side by side, into a log of its own; the logs are printed in turn and the
+# pending list after them
 signoff: all layout
+	@mkdir -p build/signoff-logs
+	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	    name=$$(basename $$config .toml); rm -f build/signoff-logs/$$name.status; \
+	    ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	    test "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -25,8 +25,9 @@ CORNER_PAIRS = [["tt", "ss_cold"], ["ss_hot", "ff_cold"]]
 AMPLITUDES = ["0.1", "0.2", "0.3", "0.4", "0.5", "0.6"]
 VIEW = "every block extracted"
 BLOCKS = ["cc_bias", "cc_ota", "cc_trimdac", "cc_switches", "cc_comparator"]
-# signoff sim names the cells that it simulated from their schematic
-SCHEMATIC_LINE = re.compile(r"^Not a sign-off\. Schematic of (.*?); runs in ", re.M)
+# signoff sim names the cells that it simulated from their schematic, or says that every cell took its
+# configured view
+VIEW_LINE = re.compile(r"^Not a sign-off\. (?:Schematic of (.*?)|Configured netlists); runs in ", re.M)
 
 # bench, corners, parameters
 FIGURE_RUNS = [
@@ -98,11 +99,11 @@ def split_run_name(name, corners):
 def extracted(bench, group):
     """True when signoff's own line names none of the blocks among the cells it simulated from their schematic."""
     log = ROOT / out_folder(bench, group).with_suffix(out_folder(bench, group).suffix + ".log")
-    match = SCHEMATIC_LINE.search(log.read_text(errors="replace")) if log.is_file() else None
+    match = VIEW_LINE.search(log.read_text(errors="replace")) if log.is_file() else None
     if match is None:
         return False
-    schematic = {cell.strip() for cell in match.group(1).split(",")}
-    return not schematic & set(BLOCKS)
+    schematic = {cell.strip() for cell in (match.group(1) or "").replace(" and ", ", ").split(",")}
+    return not schematic & set(BLOCKS) and not any(cell.endswith(" more") for cell in schematic)
 
 
 def collect_runs(bench, corners):
