@@ -305,8 +305,9 @@ def write_doc(jobs, corners, rows, config_benches, seconds, started, max_jobs, t
             "and none of them is a sign-off corner.", "",
             *corner_lines(corners, COLUMNS), "",
             "## Results", "",
-            "The drawn blocks (cc_ota and cc_trimdac) are simulated from their extraction and the others from "
-            f"their schematics, as in CI. Every figure is from the run of {started} on "
+            "Every block is drawn and simulated from its extraction, with the top level's wire estimates "
+            "between them and the testbenches' standard cells extracted too, as in CI. The status beside each "
+            f"row quotes signoff's own table. Every figure is from the run of {started} on "
             f"commit {commit}"
             + (f" with local changes to {', '.join(changed)}." if changed else "."),
             "Only the system testbench runs at tt, as a reference. "
