@@ -22,9 +22,10 @@ through a 6-bit current DAC that injects into the mirror diode nodes.
 | cal_en | input | a rising edge starts a calibration; synchronised to clk |
 | done | output | high once a calibration has finished |
 
-The controller (catcal_ctrl) drives the analog block's trim code c0 to c5, the half-LSB unit, the
+The controller (catcal_ctrl) drives the analog macro's trim code c0 to c5, the half-LSB unit, the
 switch controls in_vcm and fb_open and the comparator clock cmp_clk through sky130_fd_sc_hd__buf_2
-cells, and reads the comparator's decision cmp.
+cells, and reads the comparator's decision cmp. The macro's own pins, with their layers and sides,
+are listed under Layout.
 
 ## Power-up and calibration
 
@@ -39,8 +40,8 @@ cells, and reads the comparator's decision cmp.
 After reset the controller holds normal mode at code 32 with done low, and the buffer works
 untrimmed. A chip that calibrates at power-up can raise cal_en as soon as rst_n is released. In the
 system testbench vdd and iref ramp over 1 µs, rst_n rises at 2 µs and cal_en at 2.05 µs, so the
-first comparison falls at 3.35 µs. The DAC's reference node carries 1.3 pF fed by 5 µA, and the DAC
-current is then within 0.003 % of its final value at every corner (dac_ready, run A).
+first comparison falls at 3.35 µs. The DAC's reference node carries 1.4 pF fed by 5 µA, and the DAC
+current is then within 0.004 % of its final value at every corner (dac_ready, run A).
 A rising cal_en clears done, ties both amplifier inputs to vcm, switches on the half-LSB unit and
 clears the code for one clock cycle. Each bit, MSB first, then takes one cycle with the loop closed
 and the trial bit set, eight cycles with the loop open while the output integrates the residual
@@ -57,67 +58,70 @@ Conditions are unity gain, vcm at 0.9 V, iref at 10 µA, the input driven throug
 four sign-off corners: tt (1.8 V, 27 °C), ss_cold (ss, 1.71 V, −40 °C, high resistors and
 capacitors), ss_hot (ss, 1.71 V, 85 °C, high) and ff_cold (ff, 1.89 V, −40 °C, low). Min and max are
 over those corners. A limit is the specification's, or a project row where marked. The view says
-whether a figure comes from the transistors with cc_ota and cc_trimdac extracted from their layout
-(the other blocks are schematics with estimated wire loads), from the schematic alone, or from the
-behavioural model. The runs are listed under Runs.
+whether a figure comes from the transistors with every block extracted from its layout and the top
+level's wire estimates between them (extracted), from the schematic alone, or from the behavioural
+model. The runs are listed under Runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| offset after trim | nominal, 2.4 pF | 0.088 | 0.190 | 0.279 | mV | ≤ 1.0 | extracted | A |
-| offset after trim, worst of 10 seeds | each corner | 0.296 | 0.311 | 0.379 | mV | ≤ 1.0 | extracted | A |
-| offset before trim, worst of 10 seeds | each corner | 7.41 | 7.41 | 8.08 | mV | | extracted | A |
-| offset with the code held, worst of 10 seeds | trimmed at 27 °C, read at −40 and 85 °C, tt | | 0.629 | | mV | ≤ 1.0 (project) | extracted | A |
-| offset after trim at 27 °C, worst of the same 10 seeds | tt | | 0.355 | | mV | | extracted | A |
+| offset after trim | nominal, 2.4 pF | 0.096 | 0.203 | 0.297 | mV | ≤ 1.0 | extracted | A |
+| offset after trim, worst of 10 seeds | each corner | 0.326 | 0.383 | 0.413 | mV | ≤ 1.0 | extracted | A |
+| offset before trim, worst of 10 seeds | each corner | 5.17 | 5.21 | 5.53 | mV | | extracted | A |
+| offset with the code held, worst of 10 seeds | trimmed at 27 °C, read at −40 and 85 °C, tt | | 0.469 | | mV | ≤ 1.0 (project) | extracted | A |
+| offset after trim at 27 °C, worst of the same 10 seeds | tt | | 0.306 | | mV | | extracted | A |
 | LSB drift, −40 °C against 27 °C | tt, ss with high R, ff with low R | −1.49 | −1.36 | −1.28 | % | | extracted | E |
 | LSB drift, 85 °C against 27 °C | tt, ss with high R, ff with low R | 3.32 | 3.45 | 3.62 | % | | extracted | E |
 | calibration time | cal_en rising to done | 6.40 | 6.40 | 6.40 | µs | ≤ 8 | extracted | A |
-| DAC current at the first comparison against final | cal_en 50 ns after rst_n | 0.0001 | 0.0009 | 0.0026 | % | ≤ 1 (project) | extracted | A |
-| THD | 0.5 Vpp, 100 kHz, 2.4 pF | −83.3 | −82.8 | −78.9 | dBc | ≤ −60 | extracted | A |
-| THD after calibration | 0.5 Vpp, 100 kHz, 2.4 pF | −81.9 | −81.9 | −79.5 | dBc | ≤ −60 | extracted | A |
-| THD after calibration, worst of 10 seeds | each corner | −75.9 | −74.1 | −70.1 | dBc | ≤ −60 (project) | extracted | A |
-| unity-gain bandwidth | 2.4 pF | 40.4 | 45.5 | 50.3 | MHz | ≥ 25 | extracted | A |
-| phase margin | 1.6 pF | 58.2 | 61.0 | 61.0 | ° | ≥ 55 | extracted | A |
-| DC loop gain | | 40.0 | 40.9 | 41.4 | dB | | extracted | A |
-| input-referred noise | 1 kHz to 10 MHz, .noise | 47.6 | 54.0 | 61.3 | µVrms | ≤ 100 | extracted | A |
-| supply power, vdd and vdig | calibration idle | | 0.443 | | mW | ≤ 0.5 at tt | extracted | A |
+| DAC current at the first comparison against final | cal_en 50 ns after rst_n | 0.0001 | 0.0006 | 0.0034 | % | ≤ 1 (project) | extracted | A |
+| THD | 0.5 Vpp, 100 kHz, 2.4 pF | −83.0 | −82.6 | −78.9 | dBc | ≤ −60 | extracted | A |
+| THD after calibration | 0.5 Vpp, 100 kHz, 2.4 pF | −81.7 | −81.7 | −79.4 | dBc | ≤ −60 | extracted | A |
+| THD after calibration, worst of 10 seeds | each corner | −76.1 | −76.1 | −72.8 | dBc | ≤ −60 (project) | extracted | A |
+| unity-gain bandwidth | 2.4 pF | 39.6 | 44.5 | 48.7 | MHz | ≥ 25 | extracted | A |
+| phase margin | 1.6 pF | 59.5 | 62.4 | 63.2 | ° | ≥ 55 | extracted | A |
+| DC loop gain | | 40.0 | 40.9 | 41.3 | dB | | extracted | A |
+| input-referred noise | 1 kHz to 10 MHz, .noise | 47.8 | 53.9 | 60.9 | µVrms | ≤ 100 | extracted | A |
+| supply power, vdd and vdig | calibration idle | | 0.438 | | mW | ≤ 0.5 at tt | extracted | A |
 | controller power, flow estimate | 10 MHz, typical Liberty, 0.1 toggles a cycle at the inputs | | 22.6 | | µW | | routed netlist | A |
-| trim reach, input-referred | smaller sign | 19.9 | 22.1 | 24.5 | mV | ≥ 15 | extracted | A |
-| LSB, input-referred | | 0.639 | 0.710 | 0.785 | mV | | extracted | A |
+| trim reach, input-referred | smaller sign | 20.5 | 22.5 | 24.6 | mV | ≥ 15 | extracted | A |
+| LSB, input-referred | | 0.658 | 0.721 | 0.791 | mV | | extracted | A |
 | iref for a 15 mV reach at ff_cold, at least | trim testbench, `--at iref_ua` | | 7 | | µA | | extracted | F |
 | gain error | DC, 0.85 to 0.95 V | 0.811 | 0.861 | 0.954 | % | | extracted | C |
 | slew rate, rising | 20 to 80 % of 0.5 V, 2.4 pF | 24.2 | 31.5 | 31.8 | V/µs | | extracted | C |
 | slew rate, falling | 80 to 20 % of 0.5 V, 2.4 pF | 18.4 | 24.4 | 24.6 | V/µs | | extracted | C |
 | CMRR | 100 kHz | 68.6 | 69.2 | 69.6 | dB | | extracted | C |
 | PSRR of vdd | 100 kHz | 62.5 | 65.1 | 67.4 | dB | | extracted | C |
-| input pair Vds − Vdsat | input at 0.65 and 1.15 V | 188 | 366 | 375 | mV | ≥ 50 (project) | extracted | A |
-| tail Vds − Vdsat | input at 0.65 and 1.15 V | 37.5 | 74.2 | 74.2 | mV | ≥ 50 (project), missed at ss_cold | extracted | A |
-| tail reference after a 1 µs supply ramp against its operating point | cc_ota as the load | 0.00002 | 0.00005 | 0.0001 | % | ≤ 1 (project) | extracted | A |
-| Ron of S1 and S3 | 0.6 to 1.2 V | 418 | 632 | 1330 | Ω | ≤ 2000 (project) | schematic | A |
-| comparator resolution time | 1 mV, clock to q | 0.64 | 0.95 | 1.42 | ns | ≤ 10 (project) | schematic | A |
-| comparator offset σ | 10 seeds, tt and ss_cold | 2.91 | 3.05 | 3.05 | mV | ≤ 5 (project) | schematic | A |
-| DAC carry 31 to 32 | worst of 10 seeds, tt | | 0.142 | | LSB | ≤ 0.25 (project) | extracted | A |
-| DAC unit current σ | rms of 10 seeds' estimate, tt | | 0.69 | | % | | extracted | A |
-| capacitance on vbd | | 1.28 | 1.33 | 1.36 | pF | | extracted | A |
-| open-loop gain of cc_ota alone | 2 pF, DAC at code 32 | 40.01 | 40.90 | 41.41 | dB | ≥ 40 (project) | extracted | A |
-| DAC full-scale current | cc_trimdac with cc_bias | 17.6 | 18.6 | 18.6 | µA | 15.8 to 20.0 (project) | extracted | A |
+| input pair Vds − Vdsat | input at 0.65 and 1.15 V | 186 | 362 | 373 | mV | ≥ 50 (project) | extracted | A |
+| tail Vds − Vdsat | input at 0.65 and 1.15 V | 37.9 | 75.0 | 75.0 | mV | ≥ 50 (project), missed at ss_cold | extracted | A |
+| tail reference after a 1 µs supply ramp against its operating point | cc_ota as the load | 0.00002 | 0.00002 | 0.00009 | % | ≤ 1 (project) | extracted | A |
+| Ron of S1 and S3 | 0.6 to 1.2 V | 418 | 632 | 1330 | Ω | ≤ 2000 (project) | extracted | A |
+| comparator resolution time | 1 mV, clock to q | 1.26 | 1.72 | 2.66 | ns | ≤ 10 (project) | extracted | A |
+| comparator offset σ | 10 seeds, tt and ss_cold | 1.73 | 1.79 | 1.79 | mV | ≤ 5 (project) | extracted | A |
+| DAC carry 31 to 32 | worst of 10 seeds, tt | | 0.091 | | LSB | ≤ 0.25 (project) | extracted | A |
+| DAC unit current σ | rms of 10 seeds' estimate, tt | | 0.61 | | % | | extracted | A |
+| capacitance on vbd | | 1.34 | 1.39 | 1.42 | pF | | extracted | A |
+| open-loop gain of cc_ota alone | 2 pF, DAC at code 32 | 40.01 | 40.90 | 41.41 | dB | ≥ 40 (project) | cc_ota extracted, cc_bias and cc_trimdac schematic | A |
+| DAC full-scale current | cc_trimdac with cc_bias | 17.6 | 18.6 | 18.6 | µA | 15.8 to 20.0 (project) | cc_trimdac extracted, cc_bias schematic | A |
+| tail unit current, 85 °C over −40 °C | cc_bias alone, drain at 0.4 V | 1.319 | 1.321 | 1.322 | | 1.15 to 1.5 (project) | extracted | A |
 | model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.71 | 1.18 | 1.94 | dB | ≤ 3 at tt | model | A, D |
-| residual offset after the search | half LSB, comparator, carry | 0.402 | 0.435 | 0.491 | mV | ≤ 1.0 (project) | model | A |
-| dynamic range | 0.5 Vpp sine over the noise | 69.0 | 70.1 | 71.3 | dB | ≥ 66 (stretch) | model | A |
-| slew rate | largest output current, 2.4 pF | 23.4 | 31.2 | 31.9 | V/µs | | model | A |
+| residual offset after the search | half LSB, comparator, carry | 0.401 | 0.428 | 0.481 | mV | ≤ 1.0 (project) | model | A |
+| dynamic range | 0.5 Vpp sine over the noise | 69.0 | 70.1 | 71.2 | dB | ≥ 66 (stretch) | model | A |
+| slew rate | largest output current, 2.4 pF | 23.1 | 30.7 | 31.7 | V/µs | | model | A |
 | calibration yield | within 1.0 mV, 100000 draws a corner | 100.000 | 100.000 | 100.000 | % | | model | D |
 
-The figures of the whole buffer in run A come from the sign-off testbenches, whose netlists carry the drawn blocks' extraction. signoff's own
-table calls these rows "on the schematic", because cc_bias, cc_switches and cc_comparator stay
-schematic. The tail headroom row is missed at ss_cold and is out of reach (doc/attempts/). The THD
-that it guards holds there, at −79.9 dBc.
+The figures of the whole buffer in run A come from the sign-off testbenches, whose netlists carry
+every block's extraction, and signoff's own table labels each row by that view. The blocks' own rows
+(open-loop gain, full-scale current, tail ratio) come from each block's configuration, which extracts
+that block alone. The tail headroom row is missed at ss_cold and is out of reach (doc/attempts/). The
+THD that it guards holds there, at −79.8 dBc. The phase margin at ss_cold is 59.5° extracted against
+66.1° on the schematic, and 56.0° at the crossing with low resistors and capacitors (run E).
 
 The held offset is the trim's drift with temperature. The held_offset testbench finds each seeded
 part's code at 27 °C by a successive approximation with the loop closed, holds it, and reads the
 same part at −40 and 85 °C. The tail reference follows temperature, so gm of the pair and with it
 the LSB hold within −1.5 and +3.6 % over the range at each process and resistor corner (run E).
 The DAC units follow iref while the tail does not, so the reach scales about as iref^0.8 and falls
-to 15.1 mV at ff_cold with iref at 7 µA (run F). iref must therefore stay above 7 µA. At 12 µA the
-LSB is 0.906 mV at ss_hot (run F).
+to 15.5 mV at ff_cold with iref at 7 µA (run F). iref must therefore stay above 7 µA. At 12 µA the
+LSB is 0.914 mV at ss_hot (run F).
 
 The model takes its slew from the static output current at ±0.4 V of differential input. At tt its
 figure lies within 1 % of the rising slope measured in run C, and at ss_cold within 4 %. The falling
@@ -147,7 +151,7 @@ on the same netlists as the sign-off testbenches (catcal/model_bench.py, bench `
 | slew | Imax / CL | output current at ±0.4 V of differential input |
 | distortion | CL dvo/dt = I(vin − vo, vo) | I fitted to a dc table of the buffer with its output held |
 | noise | Sw (f2 − f1) + Sw fc ln(f2 / f1) | Sw and fc fitted to the .noise density |
-| dynamic range | 20 log10(0.177 V / vn) | vn from the noise line |
+| dynamic range | 0.5 Vpp sine over the noise | 69.0 | 70.1 | 71.2 | dB | ≥ 66 (stretch) | model | A |
 
 The transfer table has 7 differential inputs from −6 to 6 mV and 15 output levels from 0.55 to
 1.25 V, and the fit is a polynomial of order 3 in the input and 6 in the output. At tt the model's
@@ -166,18 +170,82 @@ the noise figure.
 
 ## Layout
 
-| Block | Area | Matching |
-|---|---|---|
-| cc_ota | 4637.4 µm² | input pair ABBA with dummies, mirrors interdigitated, level-shift sink stacks common-centroid, tail beside the pair, MIM capacitors over the PMOS mirrors |
-| cc_trimdac | 4053 µm² | 63 native units and the half unit in two columns of 34 rows with a dummy row at each end, bit 5 alternating between the columns, the other bits in pairs of rows mirrored about the centre |
+catcal_ota is delivered as one macro. layout/catcal_ota.tcl places the five drawn blocks and joins
+them, and `make layout` writes build/layout/catcal_ota.gds and its abstract,
+build/layout/catcal_ota.lef (CLASS BLOCK, pins on metal3 and metal4, every other shape an
+obstruction). The macro measures 186.75 × 165.61 µm (30 928 µm²) and uses metal1 to metal4, with
+metal4 in the straps and pins and in cc_ota's capacitor plates and joins.
 
-Both blocks are DRC clean and LVS matched. Centroid errors from `make centroid`, which extracts the
-drawn cells, are 0.000 pitch for the pair, the mirrors and the sinks, and at most 0.5 pitch from the
-array centre for each DAC bit.
+![catcal_ota macro](catcal_ota.png)
+
+| Pin | Use | Layer | Side | Centre from the lower-left corner (µm) | Width (µm) |
+|---|---|---|---|---|---|
+| vdd | power | met3 | west | y = 77.33 | 1.50 |
+| vss | ground | met3 | west | y = 85.63 | 1.50 |
+| out | signal | met3 | west | y = 83.28 | 0.40 |
+| vin | signal | met3 | west | y = 87.98 | 0.40 |
+| vcm | signal | met3 | west | y = 88.88 | 0.40 |
+| iref | signal | met3 | east | y = 82.38 | 0.40 |
+| half | signal | met4 | south | x = 89.25 | 0.50 |
+| c5 | signal | met4 | south | x = 94.25 | 0.50 |
+| c4 | signal | met4 | south | x = 99.25 | 0.50 |
+| c3 | signal | met4 | south | x = 104.25 | 0.50 |
+| c2 | signal | met4 | south | x = 109.25 | 0.50 |
+| c1 | signal | met4 | south | x = 114.25 | 0.50 |
+| c0 | signal | met4 | south | x = 119.25 | 0.50 |
+| cmp | signal | met4 | north | x = 2.50 | 0.50 |
+| cmp_clk | signal | met4 | north | x = 27.50 | 0.50 |
+| in_vcm | signal | met4 | north | x = 35.18 | 0.50 |
+| fb_open | signal | met4 | north | x = 59.68 | 0.50 |
+
+The blocks lie in two rows about a channel of named metal3 tracks. cc_ota and cc_trimdac form the
+south row, with cc_trimdac turned left to right so that its steering faces cc_ota's channel lines.
+cc_comparator, cc_switches and cc_bias form the north row, the last two upside down so that their
+pins face the channel. Each block port is joined by a metal4 strap from its metal3 pin to its track.
+From south to north the channel holds a 1.5 µm vdd rail, tl, vbd, tr, vbn, iref, out, inn, a 1.5 µm
+vss rail, inp, vin and vcm, so vss lies between the input's tracks and those of the output and the
+feedback node, and tl and tr lie apart. The clocked and digital nets never enter the channel: each
+leaves its block on a strap straight to the nearer edge, north for the comparator and the switch
+controls and south for the DAC code, so no clocked line crosses or runs beside vcm, inp, inn, tl or
+tr. The controller is placed by the integrator north and south of the macro, or anywhere its routes
+can reach those pins.
+
+The top-level wiring of each inner net, from `make wires`, is the macro's extracted capacitance less
+that of the blocks' own extractions. The simulations of signoff/catcal_ota.toml carry an estimate at
+least as large on each net (spice/catcal_ota.spice), and `make test` fails if the drawn wiring
+exceeds it.
+
+| Net | Drawn top-level wiring (fF) | Estimate (fF) |
+|---|---|---|
+| inp | 21.2 | 25 |
+| inn | 18.0 | 22 |
+| out | 23.2 | 28 |
+| tl | 9.6 | 12 |
+| tr | 11.2 | 14 |
+| vbn | 20.6 | 25 |
+| vbd | 7.3 | 10 |
+
+| Block | Area (µm²) | Matching |
+|---|---|---|
+| cc_bias | 8598.5 | ΔVgs/R cell interleaved in two mirrored rows, PMOS 1:8 and 4:2 mirrors common-centroid with dummies, the source resistor in three segments between dummies, the DAC reference units in two columns between dummy rows |
+| cc_ota | 5560.9 | input pair ABBA with dummies, mirrors interdigitated, level-shift sink stacks common-centroid, tail beside the pair, 0.8 pF MIM capacitors over the PMOS mirrors |
+| cc_trimdac | 4226.6 | 63 native units and the half unit in two columns of 34 rows with a dummy row at each end, bit 5 alternating between the columns, the other bits in pairs of rows mirrored about the centre |
+| cc_switches | 1512.2 | each transmission gate over its own break-before-make logic, the inn side the mirror image of the inp side |
+| cc_comparator | 1742.0 | input pair D A B B A D, latch, precharge and logic mirrored about the pair's axis, the clocked devices away from the pair |
+
+Every block and the macro are DRC clean and LVS matched in their own configurations. Centroid errors
+from `make centroid`, which extracts the drawn cells, are 0.000 pitch for every matched pair of
+groups and at most 0.5 pitch from the array centre for each DAC bit.
 
 ![cc_ota](cc_ota.png)
 
 ![cc_trimdac](cc_trimdac.png)
+
+![cc_bias](cc_bias.png)
+
+![cc_switches](cc_switches.png)
+
+![cc_comparator](cc_comparator.png)
 
 The controller is taken through the stock OpenROAD flow on sky130hd (flow/run.sh) with the slow
 (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty views and a 5 % derate. These are the
@@ -188,14 +256,14 @@ a worst hold slack of 0.171 ns at 10 MHz (run A).
 
 | Run | Command | Date |
 |---|---|---|
-| A | `make test` through `.ci/run` on a fresh clone (`signoff run` on every configuration) | 2026-12-25 |
-| C | `make datasheet-figures`, figures in doc/datasheet_figures.md | 2026-12-25 |
-| D | `make yield`, recorded in doc/yield.md | 2026-12-25 |
-| E | `make crossings`, LSB against temperature in doc/crossings.md | 2026-12-25 |
-| F | `signoff sim signoff/catcal_ota.toml trim --corner ff_cold,ss_hot --at iref_ua=7,8,10,12` | 2026-12-25 |
+| A | `make signoff` (`signoff run` on every configuration) on the tree of the last CI run | 2026-12-26 |
+| C | `make datasheet-figures`, figures in doc/datasheet_figures.md | 2026-12-26 |
+| D | `make yield`, recorded in doc/yield.md | 2026-12-26 |
+| E | `make crossings`, the crossings and the LSB against temperature in doc/crossings.md | 2026-12-26 |
+| F | `signoff sim signoff/catcal_ota.toml trim --corner ff_cold,ss_hot --at iref_ua=7,8,10,12` | 2026-12-26 |
 
-All runs simulate cc_ota and cc_trimdac from their Magic extraction (capacitance only). Run A judges
-the model's rows at tt (THD agreement, dynamic range) and at every corner (residual). It simulates
-the transistors' THD for the model at tt alone, and run D, which asks the model testbench for it at
-every corner (`-D model_thd_corners=all`), gives the THD against the transistors at the other three
-corners.
+All runs simulate every block from its Magic extraction (capacitance only) with the top level's wire
+estimates between them, except the blocks' own rows as marked. Run A judges the model's rows at tt
+(THD agreement, dynamic range) and at every corner (residual). It simulates the transistors' THD for
+the model at tt alone, and run D, which asks the model testbench for it at every corner
+(`-D model_thd_corners=all`), gives the THD against the transistors at the other three corners.
