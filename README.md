@@ -141,16 +141,20 @@ the pair). Longer mirrors, the direct cure, cost the phase margin at ff_cold, so
 sinks were changed (two tail units in series, 0.26 mV σ against 0.65 mV). Over the 10 seeds of the
 held_offset testbench at tt, the untrimmed offset is 0.56 to 5.78 mV. Seeds do not name the same
 part across a change of the device count (every drawn block changed it), or across testbenches, so
-these are spreads, not parts. The per-device sensitivities on the schematic at tt give 2.7 mV σ in
+these are spreads, not parts. The system testbench's 10 seeds spread 3.1 to 3.4 mV σ at the four
+corners (doc/yield.md), and the per-device sensitivities on the schematic at tt give 2.7 mV σ in
 all.
 
-At a fixed process and resistor corner the LSB moves by LSBCOLD at −40 °C and by LSBHOT at 85 °C
+At a fixed process and resistor corner the LSB moves by −0.66 to −0.60 % at −40 °C and by +2.97 to +3.15 % at 85 °C
 against 27 °C (doc/crossings.md, `make crossings`), within the ±4 % planned. The reach scales about
 as iref^0.8, because the tail no longer follows iref while the DAC units do. At ff_cold, where it
 is smallest, the trim testbench (`--at iref_ua=7,8,10,12`) gives 15.5, 17.2, 20.5 and 23.8 mV, so
 iref must stay above 7 µA (30 % low). At 12 µA the LSB reaches 0.914 mV at ss_hot.
 
-CIPARAGRAPH
+`make signoff` ran the seven configurations side by side in 20 minutes on 8 cores (run A of the
+datasheet), of which the catcal_ota rows took 18 minutes and its planted faults 2. It ends in SIGNOFF
+OPEN for catcal_ota, whose one open row is the tail headroom, and SIGNOFF PASS for the five blocks
+and the macro.
 
 ## Layout
 
@@ -222,12 +226,12 @@ make sim                 # draws the core and runs the whole IP at tt, printing 
 make centroid            # extracts the drawn cells and prints each centroid error
 make wires               # the macro's top-level wiring against the wire estimates
 make test                # pytest, the centroid and wiring checks, signoff run on the seven configurations side by side, the pending list
-make crossings           # each block's shortest testbench at three crossings and the LSB against temperature, writes doc/crossings.md (not in CI)
+make crossings           # each block's shortest testbench at three crossings and the LSB against temperature, writes doc/crossings.md (13 min beside other runs, not in CI)
 make noise-contributors  # the largest noise sources at ss_hot, named on the schematic
 make layout-png          # doc/NAME.png of each block and the macro from the drawn GDS, through KLayout
 make flow                # catcal_ctrl through the stock OpenROAD flow on sky130hd into build/flow/
-make yield               # spreads over 10 seeds at each corner and the model's calibration yield (27 min, not in CI)
-make datasheet-figures   # gain error, slew, CMRR, PSRR and the datasheet's plots (11 min, not in CI)
+make yield               # spreads over 10 seeds at each corner and the model's calibration yield (30 min beside other runs, not in CI)
+make datasheet-figures   # gain error, slew, CMRR, PSRR and the datasheet's plots (16 min beside other runs, not in CI)
 ```
 
 `signoff` is a tool this project needs: it runs the benches at the corners and holds each figure to

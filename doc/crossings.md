@@ -13,41 +13,41 @@ The four sign-off corners leave out some combinations that the specification's r
 
 ## Results
 
-The drawn blocks (cc_ota and cc_trimdac) are simulated from their extraction and the others from their schematics, as in CI. Every figure is from the run of 2026-12-25 21:34 UTC on commit e8a1dc5 with local changes to crossings/report.py.
+Every block is drawn and simulated from its extraction, with the top level's wire estimates between them and the testbenches' standard cells extracted too, as in CI. The status beside each row quotes signoff's own table. Every figure is from the run of 2026-12-26 00:53 UTC on commit dffec93.
 Only the system testbench runs at tt, as a reference. A figure is nominal unless its line names seeds. The system testbench runs without mismatch here, so its rows over seeds are not run.
 
 | Bench | Figure | Load | tt | ff_hot_low | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|---|
 | system | done_us | 1.6p | 6.401 | 6.401 | 6.401 | 6.401 |
 | system | done_us | 2.4p | 6.401 | 6.401 | 6.401 | 6.401 |
-| system | offset_after_mv | 1.6p | 0.1902 | 0.3855 | 0.0239 | 0.3861 |
-| system | offset_after_mv | 2.4p | 0.1902 | 0.3855 | 0.0239 | 0.3861 |
-| system | offset_before_mv | 1.6p | 0.8816 | 1.105 | 0.6076 | 1.198 |
-| system | offset_before_mv | 2.4p | 0.8816 | 1.105 | 0.6076 | 1.198 |
-| system | thd_dbc | 1.6p | -83.1 | -79.69 | -81.04 | -78.39 |
-| system | thd_dbc | 2.4p | -81.89 | -79.15 | -80.21 | -77.89 |
-| dac | iu_na | – | not run | 299.2 (mean of 10 seeds) | 279.1 (mean of 10 seeds) | 308 (mean of 10 seeds) |
-| dac | half_unit_ratio | – | not run | 0.9985 (mean of 10 seeds) | 0.9983 (mean of 10 seeds) | 0.9983 (mean of 10 seeds) |
-| dac | carry_dnl_lsb | – | not run | 0.04696 (mean of 10 seeds) | 0.05594 (mean of 10 seeds) | 0.04614 (mean of 10 seeds) |
-| dac | unit_sigma_pct | – | not run | 0.6252 (mean of 10 seeds) | 0.7477 (mean of 10 seeds) | 0.613 (mean of 10 seeds) |
-| trim | range_mv | 2p | not run | 22.95 | 18.72 | 26 |
-| trim | lsb_mv | 2p | not run | 0.737 | 0.6015 | 0.834 |
-| ac | ugb_mhz | 1.6p | not run | 61.01 | 66.3 | 57.77 |
-| ac | ugb_mhz | 2.4p | not run | 44.36 | 48.77 | 41.81 |
-| ac | pm_deg | 1.6p | not run | 61.79 | 54.32 | 63.77 |
-| ac | pm_deg | 2.4p | not run | 69.21 | 63.09 | 70.83 |
-| ac | a0_db | 1.6p | not run | 39.63 | 41.45 | 40.12 |
-| ac | a0_db | 2.4p | not run | 39.63 | 41.45 | 40.12 |
+| system | offset_after_mv | 1.6p | 0.2031 | 0.3299 | 0.0277 | 0.41 |
+| system | offset_after_mv | 2.4p | 0.2031 | 0.4097 | 0.0277 | 0.41 |
+| system | offset_before_mv | 1.6p | 0.904 | 1.141 | 0.6207 | 1.234 |
+| system | offset_before_mv | 2.4p | 0.904 | 1.141 | 0.6207 | 1.234 |
+| system | thd_dbc | 1.6p | -82.95 | -79.99 | -80.99 | -78.33 |
+| system | thd_dbc | 2.4p | -81.72 | -79.13 | -80.14 | -77.81 |
+| dac | iu_na | – | not run | 300.8 (mean of 10 seeds) | 283.1 (mean of 10 seeds) | 308.8 (mean of 10 seeds) |
+| dac | half_unit_ratio | – | not run | 0.9969 (mean of 10 seeds) | 0.9965 (mean of 10 seeds) | 0.9968 (mean of 10 seeds) |
+| dac | carry_dnl_lsb | – | not run | 0.05646 (mean of 10 seeds) | 0.0681 (mean of 10 seeds) | 0.05364 (mean of 10 seeds) |
+| dac | unit_sigma_pct | – | not run | 0.5584 (mean of 10 seeds) | 0.6669 (mean of 10 seeds) | 0.5411 (mean of 10 seeds) |
+| trim | range_mv | 2p | not run | 23.39 | 19.07 | 26.44 |
+| trim | lsb_mv | 2p | not run | 0.7509 | 0.6125 | 0.8481 |
+| ac | ugb_mhz | 1.6p | not run | 59.15 | 65.21 | 55.76 |
+| ac | ugb_mhz | 2.4p | not run | 43.17 | 47.98 | 40.56 |
+| ac | pm_deg | 1.6p | not run | 62.95 | 56.02 | 64.75 |
+| ac | pm_deg | 2.4p | not run | 70.1 | 64.52 | 71.53 |
+| ac | a0_db | 1.6p | not run | 39.61 | 41.42 | 40.09 |
+| ac | a0_db | 2.4p | not run | 39.61 | 41.42 | 40.09 |
 | switch_ron | ron_s1_ohm | – | not run | 586.8 | 1331 | 440.9 |
 | switch_ron | ron_s3_ohm | – | not run | 586.8 | 1331 | 440.9 |
 | switch_ron | ron_max_ohm | – | not run | 586.8 | 1331 | 440.9 |
 | switch_ron | ron_vcm_max_ohm | – | not run | 586.8 | 1330 | 431.4 |
-| comparator | offset_mv | 2p | not run | -6.965 | -6.248 | -6.086 |
-| comparator | resolve_ns | 2p | not run | 1.065 | 1.423 | 0.6884 |
+| comparator | offset_mv | 2p | not run | -5.325 | -4.871 | -4.739 |
+| comparator | resolve_ns | 2p | not run | 1.811 | 2.656 | 1.268 |
 | comparator | decisions_wrong | 2p | not run | 0 | 0 | 0 |
-| comparator | idle_current_na | 2p | not run | 18.92 | 14.16 | 18.91 |
-| headroom | pair_margin_mv | 2p | not run | 368.8 | 162.4 | 573.8 |
-| headroom | tail_margin_mv | 2p | not run | 109.9 | 27.26 | 118.1 |
+| comparator | idle_current_na | 2p | not run | 21.34 | 15.52 | 21.24 |
+| headroom | pair_margin_mv | 2p | not run | 363 | 160.2 | 567.3 |
+| headroom | tail_margin_mv | 2p | not run | 111.1 | 27.72 | 119.3 |
 
 ## Rows
 
@@ -55,25 +55,25 @@ Each row's limit, worst value and status are quoted from the table that `signoff
 
 | Row | Bench | Limit | tt | ff_hot_low | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|---|
-| main_tt | system | at most 1 | 0.1902 mV at tt cload=1.6p, met on the schematic | 0.3855 mV at ff_hot_low cload=1.6p, met on the schematic | 0.0239 mV at ss_cold_lowrc cload=1.6p, met on the schematic | 0.3861 mV at ff_hot_highrc cload=1.6p, met on the schematic |
-| main | system | at most 1 | 0.1902 mV at tt cload=1.6p, met on the schematic | 0.3855 mV at ff_hot_low cload=1.6p, met on the schematic | 0.0239 mV at ss_cold_lowrc cload=1.6p, met on the schematic | 0.3861 mV at ff_hot_highrc cload=1.6p, met on the schematic |
-| main_thd_tt | system | at most -60 | -81.89 dBc at tt cload=2.4p, met on the schematic | -79.15 dBc at ff_hot_low cload=2.4p, met on the schematic | -80.21 dBc at ss_cold_lowrc cload=2.4p, met on the schematic | -77.89 dBc at ff_hot_highrc cload=2.4p, met on the schematic |
-| main_thd | system | at most -60 | -81.89 dBc at tt cload=2.4p, met on the schematic | -79.15 dBc at ff_hot_low cload=2.4p, met on the schematic | -80.21 dBc at ss_cold_lowrc cload=2.4p, met on the schematic | -77.89 dBc at ff_hot_highrc cload=2.4p, met on the schematic |
+| main_tt | system | at most 1 | 0.2031 mV at tt cload=1.6p, met | 0.4097 mV at ff_hot_low cload=2.4p, met | 0.0277 mV at ss_cold_lowrc cload=1.6p, met | 0.41 mV at ff_hot_highrc cload=1.6p, met |
+| main | system | at most 1 | 0.2031 mV at tt cload=1.6p, met | 0.4097 mV at ff_hot_low cload=2.4p, met | 0.0277 mV at ss_cold_lowrc cload=1.6p, met | 0.41 mV at ff_hot_highrc cload=1.6p, met |
+| main_thd_tt | system | at most -60 | -81.72 dBc at tt cload=2.4p, met | -79.13 dBc at ff_hot_low cload=2.4p, met | -80.14 dBc at ss_cold_lowrc cload=2.4p, met | -77.81 dBc at ff_hot_highrc cload=2.4p, met |
+| main_thd | system | at most -60 | -81.72 dBc at tt cload=2.4p, met | -79.13 dBc at ff_hot_low cload=2.4p, met | -80.14 dBc at ss_cold_lowrc cload=2.4p, met | -77.81 dBc at ff_hot_highrc cload=2.4p, met |
 | offset_trimmed | system | – | not judged | not judged | not judged | not judged |
 | offset_untrimmed | system | – | not judged | not judged | not judged | not judged |
-| cal_done | system | at most 8 | 6.4009 us at tt cload=2.4p, met on the schematic | 6.4007 us at ff_hot_low cload=2.4p, met on the schematic | 6.4009 us at ss_cold_lowrc cload=2.4p, met on the schematic | 6.4009 us at ff_hot_highrc cload=2.4p, met on the schematic |
+| cal_done | system | at most 8 | 6.4008 us at tt cload=2.4p, met | 6.4008 us at ff_hot_low cload=2.4p, met | 6.4009 us at ss_cold_lowrc cload=1.6p, met | 6.4009 us at ff_hot_highrc cload=2.4p, met |
 | thd_seeded | system | – | not judged | not judged | not judged | not judged |
-| dac_carry | dac | at most 0.25 | not run | 0.13638 LSB at ff_hot_low sample 7, met on the schematic | 0.16462 LSB at ss_cold_lowrc sample 7, met on the schematic | 0.12963 LSB at ff_hot_highrc sample 7, met on the schematic |
-| trim_range | trim | at least 15 | not run | 22.952 mV at ff_hot_low cload=2p, met on the schematic | 18.724 mV at ss_cold_lowrc cload=2p, met on the schematic | 25.995 mV at ff_hot_highrc cload=2p, met on the schematic |
-| ugb | ac | at least 25 | not run | 44.357 MHz at ff_hot_low cload=2.4p, met on the schematic | 48.774 MHz at ss_cold_lowrc cload=2.4p, met on the schematic | 41.81 MHz at ff_hot_highrc cload=2.4p, met on the schematic |
-| phase_margin | ac | at least 55 | not run | 61.787 deg at ff_hot_low cload=1.6p, met on the schematic | **54.318 deg at ss_cold_lowrc cload=1.6p, missed on the schematic** | 63.77 deg at ff_hot_highrc cload=1.6p, met on the schematic |
-| switch_ron | switch_ron | at most 2000 | not run | 586.81 ohm at ff_hot_low, met on the schematic | 1330.8 ohm at ss_cold_lowrc, met on the schematic | 440.93 ohm at ff_hot_highrc, met on the schematic |
-| comparator_resolve | comparator | at most 10 | not run | 1.0654 ns at ff_hot_low cload=2p, met on the schematic | 1.4228 ns at ss_cold_lowrc cload=2p, met on the schematic | 0.68845 ns at ff_hot_highrc cload=2p, met on the schematic |
-| comparator_decisions | comparator | at most 0 | not run | 0  at ff_hot_low cload=2p, met on the schematic | 0  at ss_cold_lowrc cload=2p, met on the schematic | 0  at ff_hot_highrc cload=2p, met on the schematic |
-| comparator_offset | comparator | at most 5 | not run | 3.6676 mV at ff_hot_low cload=2p, sigma of 10 samples, met on the schematic | 2.9073 mV at ss_cold_lowrc cload=2p, sigma of 10 samples, met on the schematic | 3.1871 mV at ff_hot_highrc cload=2p, sigma of 10 samples, met on the schematic |
-| comparator_idle | comparator | at most 100 | not run | 18.916 nA at ff_hot_low cload=2p, met on the schematic | 14.163 nA at ss_cold_lowrc cload=2p, met on the schematic | 18.909 nA at ff_hot_highrc cload=2p, met on the schematic |
-| pair_headroom | headroom | at least 50 | not run | 368.76 mV at ff_hot_low cload=2p, met on the schematic | 162.39 mV at ss_cold_lowrc cload=2p, met on the schematic | 573.75 mV at ff_hot_highrc cload=2p, met on the schematic |
-| tail_headroom | headroom | at least 50 | not run | 109.9 mV at ff_hot_low cload=2p, met on the schematic | **27.262 mV at ss_cold_lowrc cload=2p, missed on the schematic** | 118.06 mV at ff_hot_highrc cload=2p, met on the schematic |
+| dac_carry | dac | at most 0.25 | not run | 0.087851 LSB at ff_hot_low sample 2, met | 0.10222 LSB at ss_cold_lowrc sample 6, met | 0.08424 LSB at ff_hot_highrc sample 2, met |
+| trim_range | trim | at least 15 | not run | 23.391 mV at ff_hot_low cload=2p, met | 19.066 mV at ss_cold_lowrc cload=2p, met | 26.438 mV at ff_hot_highrc cload=2p, met |
+| ugb | ac | at least 25 | not run | 43.169 MHz at ff_hot_low cload=2.4p, met | 47.98 MHz at ss_cold_lowrc cload=2.4p, met | 40.556 MHz at ff_hot_highrc cload=2.4p, met |
+| phase_margin | ac | at least 55 | not run | 62.954 deg at ff_hot_low cload=1.6p, met | 56.022 deg at ss_cold_lowrc cload=1.6p, met | 64.746 deg at ff_hot_highrc cload=1.6p, met |
+| switch_ron | switch_ron | at most 2000 | not run | 586.81 ohm at ff_hot_low, met | 1330.8 ohm at ss_cold_lowrc, met | 440.93 ohm at ff_hot_highrc, met |
+| comparator_resolve | comparator | at most 10 | not run | 1.8115 ns at ff_hot_low cload=2p, met | 2.6561 ns at ss_cold_lowrc cload=2p, met | 1.2676 ns at ff_hot_highrc cload=2p, met |
+| comparator_decisions | comparator | at most 0 | not run | 0  at ff_hot_low cload=2p, met | 0  at ss_cold_lowrc cload=2p, met | 0  at ff_hot_highrc cload=2p, met |
+| comparator_offset | comparator | at most 5 | not run | 1.9416 mV at ff_hot_low cload=2p, sigma of 10 samples, met | 1.7335 mV at ss_cold_lowrc cload=2p, sigma of 10 samples, met | 1.8049 mV at ff_hot_highrc cload=2p, sigma of 10 samples, met |
+| comparator_idle | comparator | at most 100 | not run | 21.337 nA at ff_hot_low cload=2p, met | 15.521 nA at ss_cold_lowrc cload=2p, met | 21.238 nA at ff_hot_highrc cload=2p, met |
+| pair_headroom | headroom | at least 50 | not run | 362.98 mV at ff_hot_low cload=2p, met | 160.16 mV at ss_cold_lowrc cload=2p, met | 567.29 mV at ff_hot_highrc cload=2p, met |
+| tail_headroom | headroom | at least 50 | not run | 111.1 mV at ff_hot_low cload=2p, met | **27.718 mV at ss_cold_lowrc cload=2p, missed** | 119.27 mV at ff_hot_highrc cload=2p, met |
 
 ## Trim against temperature
 
@@ -81,9 +81,9 @@ The trim testbench runs at the process and resistor corners of tt, ss_hot and ff
 
 | Corner | Resistors | LSB at 27 °C (mV) | LSB(−40 °C)/LSB(27 °C) − 1 | LSB(85 °C)/LSB(27 °C) − 1 |
 |---|---|---|---|---|
-| tt | typical | 0.7096 | -1.36 % | +3.45 % |
-| ss | high | 0.7597 | -1.28 % | +3.32 % |
-| ff | low | 0.6489 | -1.49 % | +3.62 % |
+| tt | typical | 0.7211 | -0.60 % | +3.04 % |
+| ss | high | 0.7682 | -0.60 % | +2.97 % |
+| ff | low | 0.6626 | -0.66 % | +3.15 % |
 
 ## Runs that failed
 
@@ -91,14 +91,14 @@ Every run left its figures.
 
 ## Run time
 
-The run took 4.9 minutes with at most 4 `signoff sim` processes at once, each on one core. Each process is one testbench at one corner.
+The run took 12.9 minutes with at most 4 `signoff sim` processes at once, each on one core. Each process is one testbench at one corner.
 
 | Bench | Blocks | tt | ff_hot_low | ss_cold_lowrc | ff_hot_highrc |
 |---|---|---|---|---|---|
-| system | catcal_ota with catcal_ctrl | 207 s | 187 s | 219 s | 189 s |
-| dac | cc_bias, cc_trimdac | – | 6 s | 6 s | 6 s |
-| trim | cc_ota | – | 3 s | 3 s | 3 s |
-| ac | cc_ota | – | 4 s | 4 s | 4 s |
-| switch_ron | cc_switches | – | 1 s | 1 s | 1 s |
-| comparator | cc_comparator | – | 77 s | 79 s | 76 s |
-| headroom | cc_ota | – | 3 s | 3 s | 3 s |
+| system | catcal_ota with catcal_ctrl | 527 s | 473 s | 640 s | 561 s |
+| dac | cc_bias, cc_trimdac | – | 18 s | 18 s | 17 s |
+| trim | cc_ota | – | 12 s | 16 s | 16 s |
+| ac | cc_ota | – | 19 s | 19 s | 20 s |
+| switch_ron | cc_switches | – | 5 s | 6 s | 6 s |
+| comparator | cc_comparator | – | 175 s | 188 s | 182 s |
+| headroom | cc_ota | – | 15 s | 16 s | 14 s |

@@ -69,8 +69,8 @@ model. The runs are listed under Runs.
 | offset before trim, worst of 10 seeds | each corner | 5.17 | 5.21 | 5.53 | mV | | extracted | A |
 | offset with the code held, worst of 10 seeds | trimmed at 27 °C, read at −40 and 85 °C, tt | | 0.469 | | mV | ≤ 1.0 (project) | extracted | A |
 | offset after trim at 27 °C, worst of the same 10 seeds | tt | | 0.306 | | mV | | extracted | A |
-| LSB drift, −40 °C against 27 °C | tt, ss with high R, ff with low R | −1.49 | −1.36 | −1.28 | % | | extracted | E |
-| LSB drift, 85 °C against 27 °C | tt, ss with high R, ff with low R | 3.32 | 3.45 | 3.62 | % | | extracted | E |
+| LSB drift, −40 °C against 27 °C | tt, ss with high R, ff with low R | −0.66 | −0.60 | −0.60 | % | | extracted | E |
+| LSB drift, 85 °C against 27 °C | tt, ss with high R, ff with low R | 2.97 | 3.04 | 3.15 | % | | extracted | E |
 | calibration time | cal_en rising to done | 6.40 | 6.40 | 6.40 | µs | ≤ 8 | extracted | A |
 | DAC current at the first comparison against final | cal_en 50 ns after rst_n | 0.0001 | 0.0006 | 0.0034 | % | ≤ 1 (project) | extracted | A |
 | THD | 0.5 Vpp, 100 kHz, 2.4 pF | −83.0 | −82.6 | −78.9 | dBc | ≤ −60 | extracted | A |
@@ -85,11 +85,11 @@ model. The runs are listed under Runs.
 | trim reach, input-referred | smaller sign | 20.5 | 22.5 | 24.6 | mV | ≥ 15 | extracted | A |
 | LSB, input-referred | | 0.658 | 0.721 | 0.791 | mV | | extracted | A |
 | iref for a 15 mV reach at ff_cold, at least | trim testbench, `--at iref_ua` | | 7 | | µA | | extracted | F |
-| gain error | DC, 0.85 to 0.95 V | 0.811 | 0.861 | 0.954 | % | | extracted | C |
-| slew rate, rising | 20 to 80 % of 0.5 V, 2.4 pF | 24.2 | 31.5 | 31.8 | V/µs | | extracted | C |
-| slew rate, falling | 80 to 20 % of 0.5 V, 2.4 pF | 18.4 | 24.4 | 24.6 | V/µs | | extracted | C |
-| CMRR | 100 kHz | 68.6 | 69.2 | 69.6 | dB | | extracted | C |
-| PSRR of vdd | 100 kHz | 62.5 | 65.1 | 67.4 | dB | | extracted | C |
+| gain error | DC, 0.85 to 0.95 V | 0.817 | 0.863 | 0.955 | % | | extracted | C |
+| slew rate, rising | 20 to 80 % of 0.5 V, 2.4 pF | 23.4 | 30.3 | 30.9 | V/µs | | extracted | C |
+| slew rate, falling | 80 to 20 % of 0.5 V, 2.4 pF | 17.9 | 23.6 | 24.0 | V/µs | | extracted | C |
+| CMRR | 100 kHz | 68.6 | 69.1 | 69.4 | dB | | extracted | C |
+| PSRR of vdd | 100 kHz | 60.8 | 63.1 | 65.3 | dB | | extracted | C |
 | input pair Vds − Vdsat | input at 0.65 and 1.15 V | 186 | 362 | 373 | mV | ≥ 50 (project) | extracted | A |
 | tail Vds − Vdsat | input at 0.65 and 1.15 V | 37.9 | 75.0 | 75.0 | mV | ≥ 50 (project), missed at ss_cold | extracted | A |
 | tail reference after a 1 µs supply ramp against its operating point | cc_ota as the load | 0.00002 | 0.00002 | 0.00009 | % | ≤ 1 (project) | extracted | A |
@@ -102,7 +102,7 @@ model. The runs are listed under Runs.
 | open-loop gain of cc_ota alone | 2 pF, DAC at code 32 | 40.01 | 40.90 | 41.41 | dB | ≥ 40 (project) | cc_ota extracted, cc_bias and cc_trimdac schematic | A |
 | DAC full-scale current | cc_trimdac with cc_bias | 17.6 | 18.6 | 18.6 | µA | 15.8 to 20.0 (project) | cc_trimdac extracted, cc_bias schematic | A |
 | tail unit current, 85 °C over −40 °C | cc_bias alone, drain at 0.4 V | 1.319 | 1.321 | 1.322 | | 1.15 to 1.5 (project) | extracted | A |
-| model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.71 | 1.18 | 1.94 | dB | ≤ 3 at tt | model | A, D |
+| model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.67 | 1.05 | 1.89 | dB | ≤ 3 at tt | model | A, D |
 | residual offset after the search | half LSB, comparator, carry | 0.401 | 0.428 | 0.481 | mV | ≤ 1.0 (project) | model | A |
 | dynamic range | 0.5 Vpp sine over the noise | 69.0 | 70.1 | 71.2 | dB | ≥ 66 (stretch) | model | A |
 | slew rate | largest output current, 2.4 pF | 23.1 | 30.7 | 31.7 | V/µs | | model | A |
@@ -118,15 +118,15 @@ THD that it guards holds there, at −79.8 dBc. The phase margin at ss_cold is 5
 The held offset is the trim's drift with temperature. The held_offset testbench finds each seeded
 part's code at 27 °C by a successive approximation with the loop closed, holds it, and reads the
 same part at −40 and 85 °C. The tail reference follows temperature, so gm of the pair and with it
-the LSB hold within −1.5 and +3.6 % over the range at each process and resistor corner (run E).
+the LSB hold within −0.7 and +3.2 % over the range at each process and resistor corner (run E).
 The DAC units follow iref while the tail does not, so the reach scales about as iref^0.8 and falls
 to 15.5 mV at ff_cold with iref at 7 µA (run F). iref must therefore stay above 7 µA. At 12 µA the
 LSB is 0.914 mV at ss_hot (run F).
 
-The model takes its slew from the static output current at ±0.4 V of differential input. At tt its
-figure lies within 1 % of the rising slope measured in run C, and at ss_cold within 4 %. The falling
-slope is about 23 % lower, and the model has no term for it, because it takes the current from a
-static sweep.
+The model takes its slew from the static output current at ±0.4 V of differential input. At tt and
+at ss_cold its figure lies within 2 % of the rising slope measured in run C. The falling slope is
+about 22 % lower, and the model has no term for it, because it takes the current from a static
+sweep.
 
 ## Curves
 
@@ -145,7 +145,7 @@ on the same netlists as the sign-off testbenches (catcal/model_bench.py, bench `
 
 | Quantity | Equation | Parameters from |
 |---|---|---|
-| gain error | 1 / (1 + A0) | A0 = Gm / gout of the transfer table |
+| gain error | DC, 0.85 to 0.95 V | 0.817 | 0.863 | 0.955 | % | | extracted | C |
 | integration gain | A0 (1 − exp(−T Gm / (A0 CL))) | T, eight clock periods of catcal_ctrl |
 | residual after the search | LSB / 2 + \|Vos,cmp\| / G + \|carry\| LSB | LSB and carry from op points at codes 0, 31, 32 and 63, Vos,cmp by bisection of the comparator testbench |
 | slew | Imax / CL | output current at ±0.4 V of differential input |
@@ -155,13 +155,13 @@ on the same netlists as the sign-off testbenches (catcal/model_bench.py, bench `
 
 The transfer table has 7 differential inputs from −6 to 6 mV and 15 output levels from 0.55 to
 1.25 V, and the fit is a polynomial of order 3 in the input and 6 in the output. At tt the model's
-THD is −81.6 dBc against −82.8 dBc from the transistors, and at the other corners it lies 0.7 to
+THD is −81.6 dBc against −82.6 dBc from the transistors, and at the other corners it lies 0.7 to
 1.9 dB above them (run D). The model's A0 (41.1 dB at tt) is 0.2 dB above the loop gain of the ac
 testbench.
 
 The calibration yield draws the untrimmed offset, the comparator offset and the carry error from the
 spreads of 10 seeded runs at each corner, recorded in doc/yield.md, and runs the controller's search
-on each draw. The largest residual over 100000 draws is 0.64 mV at ss_hot, so every draw at every
+on each draw. The largest residual over 100000 draws is 0.65 mV at ss_hot, so every draw at every
 corner is trimmed to within 1.0 mV.
 
 The noise is an estimate from .noise, because ngspice's devices make no noise in a transient and it
