@@ -112,8 +112,9 @@ The figures of the whole buffer in run A come from the sign-off testbenches, who
 every block's extraction, and signoff's own table labels each row by that view. The blocks' own rows
 (open-loop gain, full-scale current, tail ratio) come from each block's configuration, which extracts
 that block alone. The tail headroom row is missed at ss_cold and is out of reach (doc/attempts/). The
-THD that it guards holds there, at −79.8 dBc. The phase margin at ss_cold is 59.5° extracted against
-66.1° on the schematic, and 56.0° at the crossing with low resistors and capacitors (run E).
+THD that it guards holds there, at −79.8 dBc. The phase margin at ss_cold is 59.5° extracted (run A)
+against 66.1° on the schematic (run G), and 56.0° at the crossing with low resistors and capacitors
+(run E).
 
 The held offset is the trim's drift with temperature. The held_offset testbench finds each seeded
 part's code at 27 °C by a successive approximation with the loop closed, holds it, and reads the
@@ -261,9 +262,10 @@ a worst hold slack of 0.171 ns at 10 MHz (run A).
 | D | `make yield`, recorded in doc/yield.md | 2026-12-26 |
 | E | `make crossings`, the crossings and the LSB against temperature in doc/crossings.md | 2026-12-26 |
 | F | `signoff sim signoff/catcal_ota.toml trim --corner ff_cold,ss_hot --at iref_ua=7,8,10,12` | 2026-12-26 |
+| G | `signoff sim signoff/catcal_ota.toml ac --corner ss_cold --schematic`, every block and standard cell from its schematic, with the top level's wire estimates | 2026-12-26 |
 
-All runs simulate every block from its Magic extraction (capacitance only) with the top level's wire
-estimates between them, except the blocks' own rows as marked. Run A judges the model's rows at tt
+All runs but G simulate every block from its Magic extraction (capacitance only) with the top
+level's wire estimates between them, except the blocks' own rows as marked. Run A judges the model's rows at tt
 (THD agreement, dynamic range) and at every corner (residual). It simulates the transistors' THD for
 the model at tt alone, and run D, which asks the model testbench for it at every corner
 (`-D model_thd_corners=all`), gives the THD against the transistors at the other three corners.
