@@ -25,7 +25,7 @@ MACRO_NETLIST := spice/cc_bias.spice spice/cc_ota.spice spice/cc_trimdac.spice s
 # each script writes NAME.mag and NAME.gds into the folder it runs in; the macro's also writes its lef
 layout: $(LAYOUTS) build/layout/catcal_ota.spice
 
-build/layout/%.gds: layout/%.tcl layout/common/shapes.tcl
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common/*.tcl)
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../$< < /dev/null > $*.log 2>&1
 	test -f $@ || { tail -n 20 build/layout/$*.log; exit 1; }

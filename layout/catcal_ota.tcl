@@ -260,12 +260,5 @@ gds write catcal_ota
 lef write catcal_ota -hide
 
 puts "macro: [format %.2f [expr {[lindex $bounds 2] - [lindex $bounds 0]}]] x [format %.2f [expr {[lindex $bounds 3] - [lindex $bounds 1]}]] um"
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-foreach {rule places} [drc listall why] {
-    puts "drc: [llength $places] x $rule"
-}
+drc_listing
 quit -noprompt

@@ -80,6 +80,7 @@ set native_pitch 1.0
 set native_gap 1.3
 
 source ../../layout/common/shapes.tcl
+source ../../layout/common/native.tcl
 
 proc line_x {net} {
     global nets channel_x line_pitch
@@ -265,81 +266,6 @@ proc draw_bands {bands y_start {strips 0}} {
         [expr {[tcl::mathfunc::max {*}[lmap {a b c d} $extent {set d}]] + $ring_margin}]]
 }
 
-# tap ring of tap diffusion, contacts, local interconnect and metal1 around an inner rectangle.
-# contacts stop short of the corners, where crossing strips would leave slivers
-proc tap_ring {tap contact x1 y1 x2 y2} {
-    global ring_width
-    set outer_x1 [expr {$x1 - $ring_width}]
-    set outer_y1 [expr {$y1 - $ring_width}]
-    set outer_x2 [expr {$x2 + $ring_width}]
-    set outer_y2 [expr {$y2 + $ring_width}]
-    foreach side [list \
-        [list $outer_x1 $outer_y1 $outer_x2 $y1] \
-        [list $outer_x1 $y2 $outer_x2 $outer_y2] \
-        [list $outer_x1 $outer_y1 $x1 $outer_y2] \
-        [list $x2 $outer_y1 $outer_x2 $outer_y2]] {
-        lassign $side a b c d
-        rect $tap $a $b $c $d
-        rect locali [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
-        rect metal1 [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
-    }
-    foreach y [list [expr {$y1 - $ring_width / 2.0}] [expr {$y2 + $ring_width / 2.0}]] {
-        rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-        rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    }
-    foreach x [list [expr {$x1 - $ring_width / 2.0}] [expr {$x2 + $ring_width / 2.0}]] {
-        rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
-        rect viali [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
-    }
-}
-
-# native unit with its channel centred on x y and a contacted pad at each end
-proc native_unit {x y} {
-    global native_l native_w
-    set half_l [expr {$native_l / 2}]
-    set half_w [expr {$native_w / 2}]
-    set diff_end [expr {$half_l + 0.29}]
-    rect mvnnfet [expr {$x - $half_l}] [expr {$y - $half_w}] [expr {$x + $half_l}] [expr {$y + $half_w}]
-    rect poly [expr {$x - $half_l}] [expr {$y + $half_w}] [expr {$x + $half_l}] [expr {$y + 0.34}]
-    rect poly [expr {$x - $half_l}] [expr {$y - 0.34}] [expr {$x + $half_l}] [expr {$y - $half_w}]
-    foreach side {-1 1} {
-        rect mvndiff [expr {$x + $side * $half_l}] [expr {$y - $half_w}] [expr {$x + $side * $diff_end}] [expr {$y + $half_w}]
-        set centre [expr {$x + $side * ($half_l + 0.145)}]
-        rect mvndiffc [expr {$centre - 0.085}] [expr {$y - 0.15}] [expr {$centre + 0.085}] [expr {$y + 0.15}]
-        rect locali [expr {$centre - 0.085}] [expr {$y - 0.23}] [expr {$centre + 0.085}] [expr {$y + 0.23}]
-        rect viali [expr {$centre - 0.085}] [expr {$y - 0.15}] [expr {$centre + 0.085}] [expr {$y + 0.15}]
-        rect metal1 [expr {$centre - 0.115}] [expr {$y - 0.21}] [expr {$centre + 0.115}] [expr {$y + 0.21}]
-    }
-}
-
-# contacted poly strip across the column's gate, and its metal1
-proc native_gate_contact {x y1 y2} {
-    global native_l
-    set half [expr {$native_l / 2 - 0.2}]
-    rect poly [expr {$x - $native_l / 2}] [expr {$y1 - 0.08}] [expr {$x + $native_l / 2}] [expr {$y2 + 0.08}]
-    rect polycont [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    rect locali [expr {$x - $half - 0.08}] $y1 [expr {$x + $half + 0.08}] $y2
-    rect viali [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    rect metal1 [expr {$x - $half - 0.08}] [expr {$y1 - 0.05}] [expr {$x + $half + 0.08}] [expr {$y2 + 0.05}]
-}
-
-# thick-oxide substrate tap with its contact strip and metal1
-proc native_tap {x1 y1 x2 y2} {
-    rect mvpsd $x1 $y1 $x2 $y2
-    if {$x2 - $x1 < $y2 - $y1} {
-        set middle [expr {($x1 + $x2) / 2}]
-        rect mvpsc [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-        rect locali [expr {$middle - 0.085}] [expr {$y1 + 0.12}] [expr {$middle + 0.085}] [expr {$y2 - 0.12}]
-        rect viali [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-    } else {
-        set middle [expr {($y1 + $y2) / 2}]
-        rect mvpsc [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-        rect locali [expr {$x1 + 0.12}] [expr {$middle - 0.085}] [expr {$x2 - 0.12}] [expr {$middle + 0.085}]
-        rect viali [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-    }
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-}
-
 # start from an empty cell, since load reads a cell left by an earlier run
 foreach file [glob -nocomplain cc_bias*.mag cc_bias.gds] {
     file delete $file
@@ -358,7 +284,7 @@ set channel_x [expr {$x_left + $widest + $ring_margin + $ring_width + 2.0}]
 
 # pmos band in one nwell with an ntap ring on vdd
 lassign [draw_bands $pmos_bands 0.0] ring_x1 ring_y1 ring_x2 ring_y2
-tap_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
+tap_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
 rect nwell [expr {$ring_x1 - $ring_width - 0.3}] [expr {$ring_y1 - $ring_width - 0.3}] \
     [expr {$ring_x2 + $ring_width + 0.3}] [expr {$ring_y2 + $ring_width + 0.3}]
 set x_tap [expr {$ring_x2 + $ring_width / 2.0}]
@@ -370,7 +296,7 @@ set y_top [expr {$ring_y2 + $ring_width + 0.3}]
 set well_bottom [expr {$ring_y1 - $ring_width - 0.3}]
 lassign [draw_bands $nmos_bands [expr {$well_bottom - 3.0 - $ring_width - $ring_margin}] 1] \
     ring_x1 ring_y1 ring_x2 ring_y2
-tap_ring psubdiff psubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
+tap_ring psubdiff psubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
 foreach y $strip_y {
     rect psubdiff $ring_x1 [expr {$y - 0.25}] $ring_x2 [expr {$y + 0.25}]
     rect locali [expr {$ring_x1 - 0.1}] [expr {$y - 0.165}] [expr {$ring_x2 + 0.1}] [expr {$y + 0.165}]
@@ -418,7 +344,7 @@ set gate_y2 [expr {$bottom_dummy_y + 0.85}]
 foreach x $column_x side $drain_side column {0 1} {
     set x_drain [expr {$x + $side * $contact_x}]
     for {set row 0} {$row < $rows} {incr row} {
-        native_unit $x [lindex $row_y $row]
+        native_unit $x [lindex $row_y $row] $native_l $native_w
     }
 
     # poly joins rows of one symbol, so units share the gate contacted below them and a filler
@@ -438,7 +364,7 @@ foreach x $column_x side $drain_side column {0 1} {
             set highest_unit [lindex $row_y $row]
         }
     }
-    native_gate_contact $x $gate_y1 $gate_y2
+    native_gate_contact $x $gate_y1 $gate_y2 $native_l
     rect poly [expr {$x - $half_l}] $gate_y2 [expr {$x + $half_l}] [expr {[lindex $row_y end-1] - 0.3}]
     rect metal1 [expr {min($x_drain, $x + $side * ($half_l - 0.2))}] [expr {$gate_y1 - 0.05}] \
         [expr {max($x_drain, $x + $side * ($half_l - 0.2))}] [expr {$gate_y2 + 0.05}]
@@ -446,8 +372,8 @@ foreach x $column_x side $drain_side column {0 1} {
     via via1 $x [expr {($gate_y1 + $gate_y2) / 2.0}]
 
     # dummy gates contacted outside the array, dummy drains to the vss strips
-    native_gate_contact $x $bottom_strip_y [expr {$bottom_strip_y + 0.17}]
-    native_gate_contact $x $top_strip_y [expr {$top_strip_y + 0.17}]
+    native_gate_contact $x $bottom_strip_y [expr {$bottom_strip_y + 0.17}] $native_l
+    native_gate_contact $x $top_strip_y [expr {$top_strip_y + 0.17}] $native_l
     rect poly [expr {$x - $half_l}] [expr {$bottom_strip_y + 0.17}] [expr {$x + $half_l}] [expr {$bottom_dummy_y - 0.3}]
     rect poly [expr {$x - $half_l}] [expr {[lindex $row_y 0] + 0.3}] [expr {$x + $half_l}] $top_strip_y
     rect metal1 [expr {$x_drain - 0.115}] [expr {$bottom_strip_y - 0.05}] [expr {$x_drain + 0.115}] $bottom_dummy_y
@@ -565,11 +491,5 @@ catch {cellname delete (UNNAMED)}
 writeall force
 gds write cc_bias
 
-drc style drc(full)
-drc on
-drc check
-drc catchup
-foreach {rule places} [drc listall why] {
-    puts "drc: [llength $places] x $rule"
-}
+drc_listing
 quit -noprompt

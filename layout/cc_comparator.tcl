@@ -377,35 +377,6 @@ proc draw_band {side groups y_top} {
     return $y_bottom
 }
 
-# tap ring of tap diffusion, contacts, local interconnect and metal1 around an inner rectangle.
-# contacts stop short of the corners, where crossing strips would leave slivers
-proc tap_ring {tap x1 y1 x2 y2} {
-    global ring_width
-    set contact [expr {$tap eq "nsubdiff" ? "nsubdiffcont" : "psubdiffcont"}]
-    set outer_x1 [expr {$x1 - $ring_width}]
-    set outer_y1 [expr {$y1 - $ring_width}]
-    set outer_x2 [expr {$x2 + $ring_width}]
-    set outer_y2 [expr {$y2 + $ring_width}]
-    foreach edge [list \
-        [list $outer_x1 $outer_y1 $outer_x2 $y1] \
-        [list $outer_x1 $y2 $outer_x2 $outer_y2] \
-        [list $outer_x1 $outer_y1 $x1 $outer_y2] \
-        [list $x2 $outer_y1 $outer_x2 $outer_y2]] {
-        lassign $edge a b c d
-        rect $tap $a $b $c $d
-        rect locali [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
-        rect metal1 [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
-    }
-    foreach y [list [expr {$y1 - $ring_width / 2.0}] [expr {$y2 + $ring_width / 2.0}]] {
-        rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-        rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    }
-    foreach x [list [expr {$x1 - $ring_width / 2.0}] [expr {$x2 + $ring_width / 2.0}]] {
-        rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
-        rect viali [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
-    }
-}
-
 # regions from the top down, each ring tied at a lower corner to its supply line
 set y_ring_top 0.0
 foreach region $regions {
@@ -416,7 +387,8 @@ foreach region $regions {
         set y_cursor [expr {[draw_band {*}$band $y_cursor] - $band_gap}]
     }
     set y_inner_bottom [expr {$y_cursor + $band_gap - $ring_margin}]
-    tap_ring $tap -$ring_half $y_inner_bottom $ring_half $y_inner_top
+    tap_ring $tap [expr {$tap eq "nsubdiff" ? "nsubdiffcont" : "psubdiffcont"}] \
+        -$ring_half $y_inner_bottom $ring_half $y_inner_top $ring_width
 
     set supply [expr {$tap eq "nsubdiff" ? "vdd" : "vss"}]
     set x_corner [expr {($ring_half + $ring_width / 2.0) * ([line_x $supply] < 0 ? -1 : 1)}]
@@ -452,12 +424,5 @@ dict for {net joints} $line_joints {
 writeall force
 gds write cc_comparator
 
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-foreach {rule places} [drc listall why] {
-    puts "drc: [llength $places] x $rule"
-}
+drc_listing
 quit -noprompt

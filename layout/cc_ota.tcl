@@ -72,6 +72,8 @@ set group_gap 2.5
 set ring_margin 0.8
 set ring_width 0.5
 
+source ../../layout/common/shapes.tcl
+
 # geometry helpers, all in um on the 5 nm grid
 
 proc um {value} {
@@ -294,34 +296,6 @@ proc band_rows {groups} {
     return $rows
 }
 
-# tap ring of tap diffusion, contacts, local interconnect and metal1 around an inner rectangle.
-# contacts stop short of the corners, where crossing strips would leave slivers
-proc tap_ring {tap contact x1 y1 x2 y2} {
-    global ring_width
-    set outer_x1 [expr {$x1 - $ring_width}]
-    set outer_y1 [expr {$y1 - $ring_width}]
-    set outer_x2 [expr {$x2 + $ring_width}]
-    set outer_y2 [expr {$y2 + $ring_width}]
-    foreach side [list \
-        [list $outer_x1 $outer_y1 $outer_x2 $y1] \
-        [list $outer_x1 $y2 $outer_x2 $outer_y2] \
-        [list $outer_x1 $outer_y1 $x1 $outer_y2] \
-        [list $x2 $outer_y1 $outer_x2 $outer_y2]] {
-        lassign $side a b c d
-        paint_box $tap $a $b $c $d
-        paint_box locali [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
-        paint_box metal1 [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
-    }
-    foreach y [list [expr {$y1 - $ring_width / 2.0}] [expr {$y2 + $ring_width / 2.0}]] {
-        paint_box $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-        paint_box viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    }
-    foreach x [list [expr {$x1 - $ring_width / 2.0}] [expr {$x2 + $ring_width / 2.0}]] {
-        paint_box $contact [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
-        paint_box viali [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
-    }
-}
-
 # start from an empty cell, since load reads a cell left by an earlier run
 foreach file [glob -nocomplain cc_ota*.mag cc_ota.gds] {
     file delete $file
@@ -360,7 +334,7 @@ proc draw_bands {bands y_start} {
 
 # pmos bands in one nwell with an ntap ring
 lassign [draw_bands $pmos_bands 0.0] ring_x1 ring_y1 ring_x2 ring_y2
-tap_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
+tap_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
 paint_box nwell [expr {$ring_x1 - $ring_width - 0.3}] [expr {$ring_y1 - $ring_width - 0.3}] \
     [expr {$ring_x2 + $ring_width + 0.3}] [expr {$ring_y2 + $ring_width + 0.3}]
 set y_vdd [expr {$ring_y2 + $ring_width / 2.0}]
@@ -371,7 +345,7 @@ set y_top [expr {$ring_y2 + $ring_width + 0.3}]
 # nmos bands with a substrate ring
 lassign [draw_bands $nmos_bands [expr {$ring_y1 - $ring_width - 0.3 - 1.5 - $ring_width - $ring_margin}]] \
     ring_x1 ring_y1 ring_x2 ring_y2
-tap_ring psubdiff psubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
+tap_ring psubdiff psubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width
 set y_vss [expr {$ring_y1 - $ring_width / 2.0}]
 via1_at [expr {$ring_x2 + $ring_width / 2.0}] $y_vss
 track_to_line vss [expr {$ring_x2 + $ring_width / 2.0}] $y_vss
@@ -492,12 +466,5 @@ foreach net $labelled {
 writeall force
 gds write cc_ota
 
-select top cell
-drc style drc(full)
-drc on
-drc check
-drc catchup
-foreach {rule places} [drc listall why] {
-    puts "drc: [llength $places] x $rule"
-}
+drc_listing
 quit -noprompt

@@ -284,33 +284,6 @@ proc draw_row {group y_top supply_x} {
     return [expr {[lindex $track_y(below) end] - 0.2}]
 }
 
-# tap ring of tap diffusion, contacts, local interconnect and metal1 around an inner box, as in cc_ota
-proc tap_ring {tap contact x1 y1 x2 y2} {
-    global ring_width
-    set outer_x1 [expr {$x1 - $ring_width}]
-    set outer_y1 [expr {$y1 - $ring_width}]
-    set outer_x2 [expr {$x2 + $ring_width}]
-    set outer_y2 [expr {$y2 + $ring_width}]
-    foreach side [list \
-        [list $outer_x1 $outer_y1 $outer_x2 $y1] \
-        [list $outer_x1 $y2 $outer_x2 $outer_y2] \
-        [list $outer_x1 $outer_y1 $x1 $outer_y2] \
-        [list $x2 $outer_y1 $outer_x2 $outer_y2]] {
-        lassign $side a b c d
-        rect $tap $a $b $c $d
-        rect locali [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
-        rect metal1 [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
-    }
-    foreach y [list [expr {$y1 - $ring_width / 2.0}] [expr {$y2 + $ring_width / 2.0}]] {
-        rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-        rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    }
-    foreach x [list [expr {$x1 - $ring_width / 2.0}] [expr {$x2 + $ring_width / 2.0}]] {
-        rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
-        rect viali [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
-    }
-}
-
 # start from an empty cell, since load reads a cell left by an earlier run
 foreach file [glob -nocomplain cc_switches*.mag cc_switches.gds] {
     file delete $file
@@ -363,7 +336,7 @@ set y [expr {$ring_top - $ring_margin}]
 set y [draw_row switch_p $y $nwell_sides]
 set y [draw_row logic_p [expr {$y - 0.4}] $nwell_sides]
 set ring_bottom [expr {$y - $ring_margin}]
-tap_ring nsubdiff nsubdiffcont $west $ring_bottom $east $ring_top
+tap_ring nsubdiff nsubdiffcont $west $ring_bottom $east $ring_top $ring_width
 rect nwell $nwell_x1 [expr {$ring_bottom - $ring_width - 0.3}] $nwell_x2 $nwell_top
 set nwell_bottom [expr {$ring_bottom - $ring_width - 0.3}]
 
@@ -371,7 +344,7 @@ set nwell_bottom [expr {$ring_bottom - $ring_width - 0.3}]
 set y [draw_row logic_n [expr {$nwell_bottom - $well_gap}] $psub_sides]
 set psub_bottom [expr {$y - $ring_margin}]
 set psub_top [expr {$pin_top + 0.6}]
-tap_ring psubdiff psubdiffcont $psub_x1 $psub_bottom $psub_x2 $psub_top
+tap_ring psubdiff psubdiffcont $psub_x1 $psub_bottom $psub_x2 $psub_top $ring_width
 
 # lines, the ports at the north end of theirs
 dict for {net x} $line_x {
@@ -414,11 +387,5 @@ select top cell
 writeall force
 gds write cc_switches
 
-drc style drc(full)
-drc on
-drc check
-drc catchup
-foreach {rule places} [drc listall why] {
-    puts "drc: [llength $places] x $rule"
-}
+drc_listing
 quit -noprompt

@@ -125,53 +125,7 @@ proc place {kind x y} {
     getcell $cell($kind) child 0 0
 }
 
-# one unit, channel centred on x y, with a contacted pad at each end
-proc unit {x y} {
-    global unit_l unit_w diff_end contact_x
-    set half_l [expr {$unit_l / 2}]
-    set half_w [expr {$unit_w / 2}]
-    rect mvnnfet [expr {$x - $half_l}] [expr {$y - $half_w}] [expr {$x + $half_l}] [expr {$y + $half_w}]
-    rect poly [expr {$x - $half_l}] [expr {$y + $half_w}] [expr {$x + $half_l}] [expr {$y + 0.34}]
-    rect poly [expr {$x - $half_l}] [expr {$y - 0.34}] [expr {$x + $half_l}] [expr {$y - $half_w}]
-    foreach side {-1 1} {
-        set inner [expr {$x + $side * $half_l}]
-        set outer [expr {$x + $side * $diff_end}]
-        rect mvndiff [expr {min($inner, $outer)}] [expr {$y - $half_w}] [expr {max($inner, $outer)}] [expr {$y + $half_w}]
-        set centre [expr {$x + $side * $contact_x}]
-        rect mvndiffc [expr {$centre - 0.085}] [expr {$y - 0.15}] [expr {$centre + 0.085}] [expr {$y + 0.15}]
-        rect locali [expr {$centre - 0.085}] [expr {$y - 0.23}] [expr {$centre + 0.085}] [expr {$y + 0.23}]
-        rect viali [expr {$centre - 0.085}] [expr {$y - 0.15}] [expr {$centre + 0.085}] [expr {$y + 0.15}]
-        rect metal1 [expr {$centre - 0.115}] [expr {$y - 0.21}] [expr {$centre + 0.115}] [expr {$y + 0.21}]
-    }
-}
-
-# contacted poly strip across a column's gate, and its metal1
-proc gate_contact {x y1 y2} {
-    global unit_l
-    set half [expr {$unit_l / 2 - 0.2}]
-    rect poly [expr {$x - $unit_l / 2}] [expr {$y1 - 0.08}] [expr {$x + $unit_l / 2}] [expr {$y2 + 0.08}]
-    rect polycont [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    rect locali [expr {$x - $half - 0.08}] $y1 [expr {$x + $half + 0.08}] $y2
-    rect viali [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    rect metal1 [expr {$x - $half - 0.08}] [expr {$y1 - 0.05}] [expr {$x + $half + 0.08}] [expr {$y2 + 0.05}]
-}
-
-# vertical or horizontal substrate tap with its contact strip and metal1
-proc tap {x1 y1 x2 y2} {
-    rect mvpsd $x1 $y1 $x2 $y2
-    if {$x2 - $x1 < $y2 - $y1} {
-        set middle [expr {($x1 + $x2) / 2}]
-        rect mvpsc [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-        rect locali [expr {$middle - 0.085}] [expr {$y1 + 0.12}] [expr {$middle + 0.085}] [expr {$y2 - 0.12}]
-        rect viali [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-    } else {
-        set middle [expr {($y1 + $y2) / 2}]
-        rect mvpsc [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-        rect locali [expr {$x1 + 0.12}] [expr {$middle - 0.085}] [expr {$x2 - 0.12}] [expr {$middle + 0.085}]
-        rect viali [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-    }
-    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-}
+source ../../layout/common/native.tcl
 
 file delete -force cc_trimdac.mag cc_trimdac.gds
 load cc_trimdac -force
@@ -221,7 +175,7 @@ for {set row 0} {$row < $rows} {incr row} {
         set x [lindex $column_x $column]
         set side [lindex $drain_side $column]
         set pad [expr {$x + $side * $contact_x}]
-        unit $x $y
+        native_unit $x $y $unit_l $unit_w
         if {$symbol eq "D"} {
             continue
         }
@@ -241,7 +195,7 @@ set vbd_y1 0.68
 set vbd_y2 0.85
 set vbd_y [expr {($vbd_y1 + $vbd_y2) / 2}]
 foreach x $column_x {
-    gate_contact $x $vbd_y1 $vbd_y2
+    native_gate_contact $x $vbd_y1 $vbd_y2 $unit_l
     for {set row 1} {$row < $unit_rows} {incr row} {
         set upper [lindex $row_y $row]
         set lower [lindex $row_y [expr {$row + 1}]]
@@ -255,8 +209,8 @@ foreach x $column_x {
 set bottom_strip_y [expr {-0.75}]
 set top_strip_y [expr {$top_dummy_y + 0.58}]
 foreach x $column_x side $drain_side {
-    gate_contact $x $bottom_strip_y [expr {$bottom_strip_y + 0.17}]
-    gate_contact $x $top_strip_y [expr {$top_strip_y + 0.17}]
+    native_gate_contact $x $bottom_strip_y [expr {$bottom_strip_y + 0.17}] $unit_l
+    native_gate_contact $x $top_strip_y [expr {$top_strip_y + 0.17}] $unit_l
     rect poly [expr {$x - $unit_l / 2}] [expr {$bottom_strip_y + 0.17}] [expr {$x + $unit_l / 2}] -0.3
     rect poly [expr {$x - $unit_l / 2}] [expr {$top_dummy_y + 0.3}] [expr {$x + $unit_l / 2}] $top_strip_y
     set pad [expr {$x + $side * $contact_x}]
@@ -273,11 +227,11 @@ set bottom_tap_y2 [expr {$bottom_strip_y - 0.45}]
 set bottom_tap_y1 [expr {$bottom_tap_y2 - $tap_width}]
 set top_tap_y1 [expr {$top_strip_y + 0.62}]
 set top_tap_y2 [expr {$top_tap_y1 + $tap_width}]
-tap $left_tap_x1 $bottom_tap_y1 $right_tap_x2 $bottom_tap_y2
-tap $left_tap_x1 $top_tap_y1 $right_tap_x2 $top_tap_y2
-tap $left_tap_x1 $bottom_tap_y1 $left_tap_x2 $top_tap_y2
-tap $right_tap_x1 $bottom_tap_y1 $right_tap_x2 $top_tap_y2
-tap $middle_tap_x1 $bottom_tap_y1 $middle_tap_x2 $top_tap_y2
+native_tap $left_tap_x1 $bottom_tap_y1 $right_tap_x2 $bottom_tap_y2
+native_tap $left_tap_x1 $top_tap_y1 $right_tap_x2 $top_tap_y2
+native_tap $left_tap_x1 $bottom_tap_y1 $left_tap_x2 $top_tap_y2
+native_tap $right_tap_x1 $bottom_tap_y1 $right_tap_x2 $top_tap_y2
+native_tap $middle_tap_x1 $bottom_tap_y1 $middle_tap_x2 $top_tap_y2
 
 # vss in metal1: the sources, the middle tap and the strips above and below the array
 set source_x1 [expr {$column_a + $contact_x - 0.115}]

@@ -49,3 +49,43 @@ proc label_port {name layer x1 y1 x2 y2 ports} {
     }
     port make [expr {$index + 1}]
 }
+
+# tap ring of tap diffusion, contacts, local interconnect and metal1, width wide, around an inner
+# rectangle. contacts stop short of the corners, where crossing strips would leave slivers
+proc tap_ring {tap contact x1 y1 x2 y2 width} {
+    set outer_x1 [expr {$x1 - $width}]
+    set outer_y1 [expr {$y1 - $width}]
+    set outer_x2 [expr {$x2 + $width}]
+    set outer_y2 [expr {$y2 + $width}]
+    foreach side [list \
+        [list $outer_x1 $outer_y1 $outer_x2 $y1] \
+        [list $outer_x1 $y2 $outer_x2 $outer_y2] \
+        [list $outer_x1 $outer_y1 $x1 $outer_y2] \
+        [list $x2 $outer_y1 $outer_x2 $outer_y2]] {
+        lassign $side a b c d
+        rect $tap $a $b $c $d
+        rect locali [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
+        rect metal1 [expr {$a + 0.085}] [expr {$b + 0.085}] [expr {$c - 0.085}] [expr {$d - 0.085}]
+    }
+    foreach y [list [expr {$y1 - $width / 2.0}] [expr {$y2 + $width / 2.0}]] {
+        rect $contact [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+        rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
+    }
+    foreach x [list [expr {$x1 - $width / 2.0}] [expr {$x2 + $width / 2.0}]] {
+        rect $contact [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
+        rect viali [expr {$x - 0.085}] [expr {$y1 + 0.1}] [expr {$x + 0.085}] [expr {$y2 - 0.1}]
+    }
+}
+
+# Magic's full rules on the top cell, a line for each rule broken. it runs after the files are
+# written, because a second cif pass in one session drops the rpm implant of the high-ohm resistors
+proc drc_listing {} {
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    foreach {rule places} [drc listall why] {
+        puts "drc: [llength $places] x $rule"
+    }
+}
