@@ -151,7 +151,7 @@ as iref^0.8, because the tail no longer follows iref while the DAC units do. At 
 is smallest, the trim testbench (`--at iref_ua=7,8,10,12`) gives 15.5, 17.2, 20.5 and 23.8 mV, so
 iref must stay above 7 µA (30 % low). At 12 µA the LSB reaches 0.914 mV at ss_hot.
 
-The last run of `.ci/run` on a fresh clone (commit be443bc) took 19 minutes on 8 cores, with `make
+The last run of `.ci/run` on a fresh clone (commit 4acb5ec) took 19 minutes on 8 cores, with `make
 sim` beside `make test` and the seven configurations side by side, of which the catcal_ota rows took
 16 minutes and its planted faults 2. It ends in SIGNOFF OPEN for catcal_ota, whose one open row is
 the tail headroom, and SIGNOFF PASS for the five blocks and the macro. Its values.csv of every
