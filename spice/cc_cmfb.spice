@@ -1,0 +1,39 @@
+* cc_cmfb: output common mode against input common mode, sensed by two small pairs
+
+.subckt cc_cmfb vdd vss outp outn inp inn vbn cmfb
+
+* pair c, outp against inp
+* lvt near weak inversion for gm at 1.75 ua, w*l = 16 um2 for the cm error over mismatch
+xc1 sense_out outp tail_c vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* same as c1
+xc2 sense_in inp tail_c vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* three eighths of a tail unit, 3.5 ua
+xct tail_c vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* pair d, outn against inn
+* same as pair c
+xd1 sense_out outn tail_d vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xd2 sense_in inn tail_d vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xdt tail_d vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* loads
+* small for a pole far above the cm crossover
+xpo sense_out sense_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* same as xpo, so both sides of each pair see the same drain voltage
+xpi sense_in sense_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output side into the cmfb diode, 1:3
+* three copies of xpo
+xpm1 cmfb sense_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm2 cmfb sense_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm3 cmfb sense_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cmfb diode, a third of each output's cmfb sink
+xncm cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire estimates
+cw_tail_c tail_c vss 2f
+cw_tail_d tail_d vss 2f
+cw_sense_out sense_out vss 3f
+cw_sense_in sense_in vss 3f
+
+.ends cc_cmfb
