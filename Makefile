@@ -45,9 +45,11 @@ layout-png: $(patsubst build/layout/%.gds,doc/%.png,$(LAYOUTS))
 doc/%.png: build/layout/%.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py -rd gds=$< -rd png=$@
 
-# the configuration simulates the drawn blocks from their extraction
+# both buffers calibrate themselves and play the tone at tt; the drawn blocks are simulated from their
+# extraction
 sim: all layout
 	signoff sim signoff/catcal_ota.toml system --corner tt --samples 0
+	signoff sim signoff/catcal_fd.toml fd_system --corner tt --samples 0
 
 logic:
 	bash tb/logic.sh
@@ -60,12 +62,12 @@ flow:
 yield: all layout
 	$(PYTHON) datasheet/yield_record.py
 
-# each block's shortest testbench at the crossings, by hand and outside CI
+# each block's shortest testbench at the crossings, into doc/crossings.md; CI does not run it
 crossings: all layout
 	$(PYTHON) crossings/report.py
 
-# the datasheet's figures and curves on the extracted core, by hand and outside CI
-# the plots take the model's curve and yield from the last make yield
+# the datasheet's figures and curves on the extracted core, into doc/datasheet_figures.md and the
+# plots; CI does not run it. The plots take the model's curve and yield from the last make yield
 datasheet-figures: all layout
 	$(PYTHON) datasheet/figures.py
 	$(PYTHON) -m pip install -q matplotlib
