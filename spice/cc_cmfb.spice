@@ -3,31 +3,33 @@
 .subckt cc_cmfb vdd vss outp outn inp inn vbn cmfb
 
 * pair c, outp against inp
-* lvt near weak inversion for gm at 1.75 ua, w*l = 16 um2 for the cm error over mismatch
-xc1 sense_out outp tail_c vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* lvt near weak inversion for gm at 1.75 ua. small, because their gate capacitance on the outputs
+* and the sense nodes cost the cm loop 20 deg of phase margin at w = 16
+xc1 sense_out outp tail_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * same as c1
-xc2 sense_in inp tail_c vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xc2 sense_in inp tail_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * three eighths of a tail unit, 3.5 ua
 xct tail_c vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pair d, outn against inn
 * same as pair c
-xd1 sense_out outn tail_d vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xd2 sense_in inn tail_d vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xd1 sense_out outn tail_d vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2 sense_in inn tail_d vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdt tail_d vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * loads
-* small for a pole far above the cm crossover
-xpo sense_out sense_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt, because a pfet_01v8 diode left the sense drains near 0.53 v at ss_cold, below the sources of
+* the pair device at the 1.15 v crest. small for a pole far above the cm crossover
+xpo sense_out sense_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * same as xpo, so both sides of each pair see the same drain voltage
-xpi sense_in sense_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpi sense_in sense_in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output side into the cmfb diode, 1:3
 * three copies of xpo
-xpm1 cmfb sense_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpm2 cmfb sense_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpm3 cmfb sense_out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cmfb diode, a third of each output's cmfb sink
+xpm1 cmfb sense_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm2 cmfb sense_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm3 cmfb sense_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cmfb diode, a quarter of each output's cmfb part
 xncm cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates

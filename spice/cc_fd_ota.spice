@@ -17,15 +17,15 @@ xm2b tr fbn tail_b vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14
 xm9b tail_b vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
 
 * pmos mirrors
-* tl and tr each carry two half tails, so p3 and p4 are twice cc_ota's width at its length,
-* which keeps the mirror node's source-gate drop and pole
-xp3 tl gl vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-* k = 1 by current at tt, longer than p3 for the output resistance. its ratio error against p3 is common
-* mode, which the cmfb takes
+* tl and tr each carry two half tails, about 88 ua. l = 0.75 for the output resistance of p5 and
+* p6, which set the dc gain, with p3 and p4 alike so that the mirrors copy exactly and the sinks'
+* fixed part can be set by tail units. w for cc_ota's source-gate drop at twice its current
+xp3 tl gl vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.75 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+* k = 1, matches p3
 xp5 outn gl vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.75 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 * same as p3
-xp4 tr gr vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-* same as p5
+xp4 tr gr vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.75 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+* k = 1, matches p4
 xp6 outp gr vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.75 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * level shift
@@ -33,7 +33,8 @@ xp6 outp gr vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.75 nf=8 ad=13.92 as=17.4 pd
 xrl tl gl vss sky130_fd_pr__res_high_po_0p35 l=67
 * same as xrl
 xrr tr gr vss sky130_fd_pr__res_high_po_0p35 l=67
-* cc_ota's 0.8 pf scaled with the gate area on gl, about 2.7 pf in two plates
+* about 2.7 pf in two plates, several times the gates on gl. twice this gained 0.2 deg of phase
+* margin at ss_cold
 xcl1 tl gl sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xcl2 tl gl sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * same as xcl
@@ -47,19 +48,20 @@ xsr gr vbn shift_right vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.
 xsr_bottom shift_right vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 
 * output sinks
-* each sink is a fixed part on vbn and a cmfb part under one cascode. the cascode keeps the sinks'
-* output resistance far above p5's, which sets the gain, and lets the cmfb part stay short and
-* small, so the cmfb node's pole sits well above the cm loop's crossover.
-* cascode, short and wide for a low vdsat at the 0.65 v crest
+* Each sink is a fixed part on vbn and a cmfb part, both under one cascode. The cascode holds the
+* sinks' output resistance far above p5's, and lets the cmfb part stay short and small, so the
+* cmfb node carries little gate and its pole sits far above the cm loop's crossover.
+* short and wide for a low vdsat at the 0.65 v crest
 xcas_n outn vcas sink_n vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-* fixed part, about 49 ua, p5's current less the cmfb part at balance
-xnf_n sink_n vbn vss vss sky130_fd_pr__nfet_01v8 w=88 l=1 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
-* cmfb part, three copies of the cmfb diode, about 34 ua
-xnc_n sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* fixed part, four tail units, about 37 ua. tail units track the pairs' tails, which carry most
+* of p5's current, so the cmfb part's share moves little over the corners
+xnf_n sink_n vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* cmfb part, the rest of p5's current, about 51 ua, four copies of the cmfb diode
+xnc_n sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * same as the outn sink
 xcas_p outp vcas sink_p vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-xnf_p sink_p vbn vss vss sky130_fd_pr__nfet_01v8 w=88 l=1 nf=8 ad=12.76 as=15.95 pd=90.32 ps=112.9
-xnc_p sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnf_p sink_p vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xnc_p sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode bias
 * half a tail unit, about 4.6 ua
