@@ -219,3 +219,30 @@ Runs here are `signoff run signoff/cc_ota.toml`, `signoff run signoff/cc_trimdac
 - **The comparator's resolve time rose from 0.79 to 2.09 ns at tt**, because the buffer and latch nets
   ran out to lines in the side channels (9 to 13 fF against estimates of 2 fF). Fix: those nets rise
   over their own devices. The resolve time is 1.72 ns at tt (comparator testbench, extracted).
+
+## catcal_fd, first cut
+
+Runs are `signoff sim signoff/catcal_fd.toml` on the schematics of cc_fd_ota and cc_cmfb, with the
+reused blocks extracted.
+
+- **Both outputs at 0.04 V on the first operating point.** P5 and P6 at l = 0.75 with the width of
+  P3's W/L carried 74 % of P3's current, and the fixed sink part (w = 192, l = 1) sank 106 µA at
+  vbn where about 55 µA was meant, because nfet_01v8 at l = 1 has a lower threshold than the tail unit
+  at l = 0.5. The CM loop ran out of range. Fix: P3 to P6 of one size, and the fixed part built of
+  tail units.
+- **DC loop gain 37.0 dB at tt** against 40 with plain sinks (fixed part at l = 1, cmfb part at
+  l = 0.5). Their output conductance (4.4 and 3.8 µS) was larger than P5's (3.85 µS). P5 and P6 at
+  l = 1 (w = 160) gave 39.7 dB and cut the phase margin into 1.6 pF to 54.5°, because their gates load
+  tl and tr. Longer plain sinks (fixed part at l = 1.5) gave 37.8 dB. Fix: both parts of each sink
+  under one cascode (vcas near 0.97 V from a long diode). The gain is 44.0 to 46.5 dB over the four
+  corners (fd_ac).
+- **THD −48.3 dBc at ss_cold** in the system testbench. The pfet_01v8 diode loads of the CM sense
+  pairs dropped 1.18 V at ss_cold, so the sense drains sat at 0.53 V, below the source of the sense
+  device whose gate was at the 1.15 V crest, and the CM loop let go at each crest. Fix: pfet_01v8_lvt
+  loads. The drains sit near 1.04 V there and THD is −84.8 dBc.
+- **CM phase margin 46 to 49° into 1.6 pF** once the cmfb part carried half of each sink. The sense
+  devices (w = 16, l = 1) loaded the outputs, the tails and the sense node. Fix: sense devices of
+  w = 4, l = 1 and loads of w = 2, which give 66.6° at tt against 46.3°.
+- **Output CM 24 mV below the input CM** at tt with five tail units in the fixed part. Fix: four
+  units. The output CM then lies within −4 to +6 mV of the input CM at the four corners (fd_trim's
+  operating point at code 32).
