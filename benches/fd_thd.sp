@@ -1,0 +1,40 @@
+catcal_fd thd: unity gain in normal mode, controller held in reset, 1.0 vppd at 100 khz about vicm
+.include ../spice/catcal_fd.spice
+.include controller.spi
+
+.options reltol=1e-4 vntol=1e-7
+
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+iref vdd iref_pin 10u
+rref vdd iref_pin 10meg
+
+* antiphase tone about vicm and the common mode at 0.9 v through 1 kohm kit poly
+vsigp sigp 0 dc {vicm} sin({vicm} 0.25 100k)
+xrinp sigp vinp 0 sky130_fd_pr__res_high_po_1p41 l=3.14
+vsign sign 0 dc {vicm} sin({vicm} -0.25 100k)
+xrinn sign vinn 0 sky130_fd_pr__res_high_po_1p41 l=3.14
+vvcm vcm_src 0 0.9
+xrcm vcm_src vcm 0 sky130_fd_pr__res_high_po_1p41 l=3.14
+xccm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+xdut vdd 0 vinp vinn vcm outp outn iref_pin c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cmp catcal_fd
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
+
+* reset holds code 32 and normal mode
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+vrst rst_n 0 0
+ven cal_en 0 0
+xctrl vdig clk_src rst_n cal_en cmp c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk done catcal_ctrl_cells
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 2n 13u 0 5n
+let outd = v(outp) - v(outn)
+wrdata fd_thd.txt outd
+.endc
+.end
