@@ -2,7 +2,9 @@ catcal_ota system: power-up, calibration by the controller, offset and thd throu
 .include ../spice/catcal_ota.spice
 .include controller.spi
 
-* enable 50 ns after reset, as a chip that calibrates at power-up raises it
+* enable 50 ns after reset, as a chip that calibrates at power-up raises it. done rises at 8.45 us,
+* the offset after trim is read from 9.5 to 10.5 us, the tone starts at t_tone, and the thd is read
+* over its one period from 12 to 22 us, where the run ends
 .param t_ramp=1u t_reset=2u t_enable=2.05u t_tone=11u
 .options reltol=1e-4 vntol=1e-7
 
@@ -36,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vin) v(vdd) v(cal_en) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-tran 2n 41u 0 5n
+tran 2n 22u 0 5n
 
 * done must read low at enable
 meas tran t_enable when v(cal_en)=0.9 rise=1

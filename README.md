@@ -61,7 +61,9 @@ with done low. After done, the code and done are held until reset or the next ri
 
 At power-up the supply and iref must be settled before rst_n is released, and cal_en may then rise
 at once. The system testbench ramps vdd and iref over 1 µs, releases rst_n at 2 µs and raises
-cal_en 50 ns later, so the first comparison falls at 3.35 µs and done rises at 8.45 µs. The DAC's
+cal_en 50 ns later, so the first comparison falls at 3.35 µs and done rises at 8.45 µs. It reads the
+offset before trim from 1.5 to 2 µs and after trim from 9.5 to 10.5 µs, starts the 100 kHz tone at
+11 µs, and reads the THD over the one period from 12 to 22 µs, where the run ends. The DAC's
 reference node vbd carries 1.3 pF fed by 5 µA, and the DAC current is within 0.003 % of its final
 value at the first comparison at every corner (dac_ready).
 
