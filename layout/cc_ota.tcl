@@ -16,7 +16,7 @@ set placement(mirror_right) {
 }
 set centroid(mirror_right) common
 
-# nmos mirror: A is N7 (diode, nd), B is N8 (out). each is split into two fingers of 4.2 um, because
+# nmos mirror: A is N7 (diode, nd), B is N8 (out). each is split into two fingers of 3.5 um, because
 # one finger apiece cannot share a centroid
 set placement(mirror_nmos) {
     {D A B B A D}
@@ -47,9 +47,9 @@ set terminals(shift)        {L {vbn gl shift_left} M {vbn shift_left vss} R {vbn
 
 # unit device of each group: generator, finger width, length
 set unit(pair)         {nfet_01v8_lvt 10 0.5}
-set unit(mirror_left)  {pfet_01v8 6 0.5}
-set unit(mirror_right) {pfet_01v8 6 0.5}
-set unit(mirror_nmos)  {nfet_01v8 4.2 1.5}
+set unit(mirror_left)  {pfet_01v8 6 0.55}
+set unit(mirror_right) {pfet_01v8 6 0.55}
+set unit(mirror_nmos)  {nfet_01v8 3.5 1.25}
 set unit(tail)         {nfet_01v8 8 0.5}
 set unit(shift)        {nfet_01v8 8 0.5}
 

@@ -111,7 +111,8 @@ schematic, at tt unless a corner is named.
   fell from 41.2 to 39.5 dB at ss_hot with the first-cut cc_ota. Fix: N7 and N8 at w = 8.4,
   l = 1.5 (40.01 dB at ss_hot). l = 1.75 gave 40.21 dB but 53.0° of phase margin at the crossing
   ss_cold_lowrc, l = 2 gave 40.28 dB and 55.8° at ss_cold, and l = 1.5 leaves that crossing at
-  54.3° (doc/crossings.md).
+  54.3° (doc/crossings.md). Later N7 and N8 went back to 7/1.25 with P3 to P6 at l = 0.55
+  (doc/attempts/ota_gain_1.md).
 - **Headroom testbench singular at the split inn net.** Once catcal_ota wraps catcal_ota_core, the
   shared inn net belongs to the top level. Fix: the testbench probes `xdut.inn`.
 - **DAC dummies read as two devices each by the centroid check.** Their middle node was tied to vss,
@@ -154,6 +155,11 @@ Runs here are `signoff run signoff/cc_ota.toml`, `signoff run signoff/cc_trimdac
   Fix: drain and source tracks at 0.8 µm, gate tracks at 0.6 µm.
 - **met3.6, capm.11 and met3.3d** at the resistor joins and the top-plate drops next to the MIM
   capacitors. Fix: 0.5 µm metal3 pads and a 2.5 µm gap between groups.
+- **The drawn NMOS mirror gave half the schematic's gain step** (ota_gain at ss_hot 40.46 dB
+  extracted against 40.92 dB on the schematic, doc/attempts/ota_gain_1.md). The schematic wrote N7
+  and N8 as one finger of w = 7 µm, the layout draws two of 3.5 µm a side, and the models are binned
+  by finger width, so the two read different output conductances at l = 1.25. Fix: N7 and N8 are
+  written with nf = 2, and the schematic reads 40.47 dB.
 
 ## Model testbench
 
