@@ -16,9 +16,8 @@ xm9 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=18.56 as=20.88
 * pmos mirrors
 * the diode gates sit one level shift below tl and tr. a plain pfet_01v8 diode drops about 1.2 v
 * at ss_cold, which leaves tl near 0.47 v and puts the pair in triode at the 1.15 v crest.
-* wide for a small source-gate drop, short l keeps the tl pole high. l = 0.55 against 0.5 lowers the
-* output conductance of p6 and raises the open-loop gain at ss_hot from 40.01 to 40.46 dB, extracted,
-* with n7 and n8 back at 7/1.25 (doc/attempts/ota_gain_1.md)
+* wide for a small source-gate drop, short l keeps the tl pole high. l = 0.55 rather than 0.5 for
+* p6's output conductance, which sets the open-loop gain at ss_hot
 xp3 tl gl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.55 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * k = 1, matches p3
 xp5 nd gl vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.55 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
@@ -50,9 +49,8 @@ xsr_bottom shift_right vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.
 * gm/id near 7.5, where vgs at the mirror current hardly moves with temperature. nd then moves
 * about 20 mv from -40 to 85 C, so the vds differences of p5 against p6 and of n7 against n8
 * hardly move the offset once the code is held. l = 1.25 gives back the phase margin at ss_cold with
-* low resistors and capacitors that the longer pmos mirrors cost. w = 8.4, l = 1.5 held 40.01 dB at
-* ss_hot with l = 0.5 mirrors, for 1.3 deg of that margin. two fingers of 3.5 as drawn, because the
-* models are binned by finger width and one finger of 7 reads 0.45 dB more gain than the layout
+* low resistors and capacitors that the longer pmos mirrors cost. Two fingers of 3.5 are written as
+* drawn, because the models are binned by finger width and one finger of 7 reads 0.45 dB more gain.
 xn7 nd nd vss vss sky130_fd_pr__nfet_01v8 w=7 l=1.25 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 * matches n7
 xn8 out nd vss vss sky130_fd_pr__nfet_01v8 w=7 l=1.25 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
