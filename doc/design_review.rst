@@ -6,7 +6,9 @@ calculations, without simulation. A second reading of the plan and the specifica
 place, the level-shifted PMOS mirror of cc_ota, and that change was reviewed the same way with short
 runs (L1). The review of the first cut and of the plans for the drawn core and the model added D1 to D8.
 The review of the drawn core and the model, and of the plan for a trim that holds over temperature,
-added E1 to E10 and P1 to P3. Each finding below gives the failing case,
+added E1 to E10 and P1 to P3. The review of the held trim and the all-drawn macro added G1 to G4, and
+the review of the plan for the fully differential version, catcal_fd, added F1 to F3. Each finding
+below gives the failing case,
 its severity, the fix taken and the test or run that covers it. A run named here is listed in the
 README with its result, or in ``signoff/pending`` while it is not met or not built.
 
@@ -264,3 +266,59 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
      - Early enable is judged over the 10 seeds, and the DAC current at the first compare by its
        own testbench.
      - ``offset_trimmed`` over 10 seeds; ``dac_ready``
+   * - G1
+     - The Makefile's comments on the crossings and datasheet targets still said "by hand".
+     - minor
+     - Each comment says what the target writes and that CI does not run it.
+     - reading of the Makefile
+   * - G2
+     - ``ota_gain`` read 40.01 dB at ss_hot against 40 dB, and the crossing ss_cold_lowrc kept
+       56.0° against 55°, so a change to cc_ota or to a wire estimate could fail CI with no design
+       fault.
+     - moderate
+     - One recorded attempt (doc/attempts/ota_gain_1.md): P3 to P6 at l = 0.55 and N7, N8 back at
+       7/1.25, drawn. The gain at ss_hot is 40.46 dB and the crossing keeps 56.1°, both extracted.
+     - ``ota_gain`` in signoff/cc_ota.toml; ``make crossings``
+   * - G3
+     - CI's simulation time was about 8,100 CPU-seconds, 7,400 of them in the catcal_ota system
+       testbench (44 runs of 41 µs). catcal_fd's seeded runs at that length, with twice the devices,
+       would take CI past 30 minutes on 8 cores and past CI's limit on 2 cores.
+     - serious
+     - The catcal_ota system testbench ends at 22 µs and reads its THD over the one period from
+       12 µs. catcal_fd's seeded parts calibrate and read the offset without the tone
+       (``fd_calibration``, 10.5 µs), and only the nominal part plays the tone (``fd_system``).
+       .ci/run prints its own CPU time.
+     - the CPU time printed by .ci/run
+   * - G4
+     - cc_bias takes 8,599 µm², 40 % of the blocks' area, and the macro is 1.43 times its blocks.
+       catcal_fd reuses both.
+     - moderate
+     - Left for the drawing of catcal_fd. Neither the bias nor the macro was changed.
+     - not covered yet
+   * - F1
+     - CM loop of catcal_fd at ff_cold into 1.6 pF: a resistor averager puts a pole near 2 MHz below
+       any bridge capacitor's zero, and full sinks on cmfb add 125 fF there, for a CM phase margin
+       near 25°.
+     - serious
+     - No resistor averager. cc_cmfb senses outp against inp and outn against inn with two small
+       pairs. The cmfb part of each output sink is short (l = 0.5) and sits with the fixed part
+       under one cascode, so cmfb carries 9 µm² of gate. It carries about 60 % of the sink, more than
+       the third planned, because the cascode keeps its output resistance and the CM loop keeps
+       its phase margin.
+     - ``fd_cm_phase_margin`` at 1.6 and 2.4 pF, every corner
+   * - F2
+     - DC loop gain of catcal_fd at ss_hot, code 32: P6 at l = 0.5 carries about 88 µA, so the gain
+       is 34.6 to 35.6 dB against 40 dB.
+     - serious
+     - P3 to P6 at l = 0.75, alike so that the mirrors copy exactly, and a cascode over each output
+       sink. Longer P5 and P6 alone (l = 1) gave 39.7 dB at tt and cost the phase margin
+       (doc/failures.md).
+     - ``fd_gain``, every corner
+   * - F3
+     - Input CM at vcm ± 50 mV after a calibration at vcm: with the output CM held at vcm both pairs
+       run 50 mV off balance and the trim over-cancels the pairs' share of the offset, about 1.5 mV
+       worst of 10 seeds.
+     - serious
+     - The CMFB holds the output CM at the input CM, so pairs A and B stay balanced at any input CM
+       in range.
+     - ``fd_input_cm_offset`` over 10 seeds at ss_cold and ss_hot
