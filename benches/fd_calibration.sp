@@ -3,14 +3,17 @@ catcal_fd calibration: power-up and calibration by the controller, offset before
 .include controller.spi
 .include fd_power_up.spi
 
-.options reltol=1e-4 vntol=1e-7
+* reltol 1e-3 and a 10 ns step: four seeded parts (tt 3, ss_cold 7, ss_hot 6, ff_cold 7) read the
+* same code and the same offsets to 0.1 uV as at 1e-4 and 5 ns, in about half the time. the tone
+* runs keep 1e-4
+.options reltol=1e-3 vntol=1e-7
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vinp) v(vinn) v(vdd) v(cal_en) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-tran 2n 10.5u 0 5n
+tran 2n 10.5u 0 10n
 
 * done must read low at enable
 meas tran t_enable when v(cal_en)=0.9 rise=1

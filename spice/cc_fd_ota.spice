@@ -56,7 +56,7 @@ xcas_n outn vcas sink_n vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=1
 * fixed part, four tail units, about 37 ua. tail units track the pairs' tails, which carry most
 * of p5's current, so the cmfb part's share moves little over the corners
 xnf_n sink_n vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-* cmfb part, the rest of p5's current, about 51 ua, four copies of the cmfb diode
+* cmfb part, the rest of p5's current, about 52 ua at tt, w = 8 against the cmfb diode's 1.8
 xnc_n sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * same as the outn sink
 xcas_p outp vcas sink_p vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74

@@ -252,3 +252,18 @@ reused blocks extracted.
 - **Output CM 24 mV below the input CM** at tt with five tail units in the fixed part. Fix: four
   units. The output CM then lies within −4 to +6 mV of the input CM at the four corners (fd_trim's
   operating point at code 32).
+- **fd_noise 100.4 µVrms at ss_hot** against 100. The cmfb parts of the sinks (w = 8, l = 0.5) gave
+  42 % of the output noise power, 35 % as flicker noise (a printout of every device's share from the
+  fd_noise deck at ss_hot). At l = 1 (w = 5) the figure fell to 84.6 µV, but the narrow devices left
+  the sinks near triode at the 0.6 V trough (fd_input_cm_thd −50.9 dBc at ss_cold, vicm 0.85), and
+  at w = 10 the CM phase margin fell to 41.2°. Not fixed: the row stays in
+  signoff/pending with its figure (doc/attempts/fd_cm_error_3.md).
+- **Output CM error from the sense chain's own ratios.** With cc_cmfb's pmos at l = 0.5, the copies
+  xpm1 to xpm3 ran 1.07 to 1.22 times xpo's current at the nominal part over the corners, because
+  their vds differs from the diode's. A ratio error ε moves the output CM by about ε·2n·kT/q.
+  Fix: the pmos at l = 1, within 3.5 % at every corner; the cmfb diode resized so that the nominal
+  parts sit within 4 mV. The spread over seeds stays (fd_cm_error in signoff/pending).
+- **CM phase margin 41 to 48° into 1.6 pF** with the cmfb parts longer or wider. The CM loop's
+  transconductance is the cmfb part's current over n·kT/q, so its crossover is set by that current,
+  and the gate on cmfb and on the sense node brings their poles down to it. Fix: the cmfb parts kept
+  at w = 8, l = 0.5 and the mirror at 1 µm² a device.
