@@ -6,7 +6,10 @@ catcal_ota system: power-up, calibration by the controller, offset and thd throu
 * the offset after trim is read from 9.5 to 10.5 us, the tone starts at t_tone, and the thd is read
 * over its one period from 12 to 22 us, where the run ends
 .param t_ramp=1u t_reset=2u t_enable=2.05u t_tone=11u
-.options reltol=1e-4 vntol=1e-7
+* reltol 1e-3 and a 10 ns step until the tone starts, 1e-4 for the tone: on two seeded parts
+* (tt 1 and ff_cold 9 of catcal_ota) the code, the offsets and the thd read as with 1e-4 and 5 ns
+* throughout, to 0.01 db, in two thirds of the time
+.options reltol=1e-3 vntol=1e-7
 
 * supplies, analog and digital
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -38,7 +41,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vin) v(vdd) v(cal_en) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-tran 2n 22u 0 5n
+stop when time gt 10.9u
+tran 2n 22u 0 10n
+delete all
+option reltol=1e-4
+resume
 
 * done must read low at enable
 meas tran t_enable when v(cal_en)=0.9 rise=1

@@ -225,10 +225,10 @@ macro's top-level wiring on each inner net under its estimate in spice/catcal_ot
 ```
 make                     # builds the controller's d_cosim library with Verilator (ngspice vlnggen)
 make layout              # draws the five blocks and the macro with Magic into build/layout/ (GDS, .mag, the macro's LEF)
-make sim                 # draws the core and runs the whole IP at tt, printing its figures
+make sim                 # draws the core and runs the whole of catcal_ota and of catcal_fd at tt, printing their figures
 make centroid            # extracts the drawn cells and prints each centroid error
 make wires               # the macro's top-level wiring against the wire estimates
-make test                # pytest, the centroid and wiring checks, signoff run on the seven configurations side by side, the pending list
+make test                # pytest, the centroid and wiring checks, signoff run on the eight configurations side by side, the pending list
 make crossings           # each block's shortest testbench at three crossings and the LSB against temperature, writes doc/crossings.md (13 min beside other runs, not in CI)
 make noise-contributors  # the largest noise sources at ss_hot, named on the schematic
 make layout-png          # doc/NAME.png of each block and the macro from the drawn GDS, through KLayout
@@ -249,9 +249,9 @@ PDK under $PDK_ROOT.
 
 | Path | Holds |
 |---|---|
-| spice/ | one subcircuit a file, and catcal_ota.spice |
+| spice/ | one subcircuit a file, catcal_ota.spice, and catcal_fd.spice with cc_fd_ota.spice and cc_cmfb.spice |
 | rtl/, tb/ | catcal_ctrl.sv, its d_cosim wrapper, its bench and reset test |
-| benches/ | ngspice testbenches, one a bench, noise_contributors.sp (schematic only), model/ (the model's own decks) |
+| benches/ | ngspice testbenches, one a bench (catcal_fd's are named fd_*), noise_contributors.sp (schematic only), model/ (the model's own decks) |
 | flow/ | config.mk, constraint.sdc and run.sh, catcal_ctrl through OpenROAD-flow-scripts |
 | datasheet/ | figures.py and plots.py (doc/datasheet_figures.md and the plots), yield_record.py (doc/yield.md) |
 | layout/ | one Magic Tcl script a block (placement kept as data), catcal_ota.tcl (the macro), common/shapes.tcl (boxes, cuts and pins in microns), snapshot.py (pictures) |
@@ -259,5 +259,5 @@ PDK under $PDK_ROOT.
 | crossings/ | crossings.toml (the crossings added to the sign-off corners) and report.py, the generator of doc/crossings.md |
 | design/ | schematic.toml (noise contributors on the schematic) and datasheet.toml (the datasheet's testbenches) |
 | tests/ | pytest, with cases/ and faults/ (the planted faults, deliberate test bugs applied to a copy) |
-| signoff/ | catcal_ota.toml (every row of the specification), one configuration a block, catcal_ota_macro.toml (the macro), the locked limits, pending |
+| signoff/ | catcal_ota.toml (every row of the specification), one configuration a block, catcal_ota_macro.toml (the macro), catcal_fd.toml (the fully differential version's fd_ rows), the locked limits, pending |
 | doc/ | datasheet.md, design_review.rst, failures.md, attempts/ (records of attempts at a missed row), crossings.md, datasheet_figures.md and yield.md (generated), the plots and the layout pictures |
