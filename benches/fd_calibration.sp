@@ -5,7 +5,7 @@ catcal_fd calibration: power-up and calibration by the controller, offset before
 
 * reltol 1e-3 and a 10 ns step: four seeded parts (tt 3, ss_cold 7, ss_hot 6, ff_cold 7) read the
 * same code and the same offsets to 0.1 uV as at 1e-4 and 5 ns, in about half the time. the tone
-* runs keep 1e-4
+* runs keep 1e-4. done rises near 8.45 us, and the offset after trim is read from 9.5 to 10 us
 .options reltol=1e-3 vntol=1e-7
 
 .control
@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vinp) v(vinn) v(vdd) v(cal_en) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-tran 2n 10.5u 0 10n
+tran 2n 10u 0 10n
 
 * done must read low at enable
 meas tran t_enable when v(cal_en)=0.9 rise=1
@@ -26,13 +26,13 @@ else
   echo "done was high at enable"
 end
 
-meas tran supply find v(vdd) at=10u
+meas tran supply find v(vdd) at=9.9u
 let code = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5)) / supply
-meas tran code_trimmed find code at=10u
+meas tran code_trimmed find code at=9.9u
 let outd = v(outp) - v(outn)
 let ind = v(vinp) - v(vinn)
 let outcm = (v(outp) + v(outn)) / 2
-meas tran cm_after find outcm at=10u
+meas tran cm_after find outcm at=9.9u
 wrdata fd_calibration.txt outd ind
 .endc
 .end

@@ -33,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 2n 13u 0 5n
+tran 2n 12u 0 5n
 let outd = v(outp) - v(outn)
 wrdata fd_thd.txt outd
 .endc

@@ -30,9 +30,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vin)
-* the thd is read over the one period from 3 us, where it equals the two periods from 10 us of a
+* the thd is read over the one period from 2 us, where it equals the two periods from 10 us of a
 * 30 us run to 0.01 db at the four corners
-tran 2n 13u 0 5n
+tran 2n 12u 0 5n
 wrdata thd.txt v(out) v(vin)
 .endc
 .end

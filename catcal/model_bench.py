@@ -154,7 +154,8 @@ def transistor_thd(run_folder, load):
     folder, _ = simulate("thd", BENCHES / "thd.sp", run_folder, load)
     waves = read_wrdata(folder / "thd.txt")
     time = waves[next(iter(waves))]
-    return float(thd_dbc(time, column(waves, "v(out)"), model.SIGNAL_HZ, 10e-6, 2))
+    # the window of the thd row (signoff/catcal_ota.toml): the one period from 2 us
+    return float(thd_dbc(time, column(waves, "v(out)"), model.SIGNAL_HZ, 2e-6, 1))
 
 
 def integrate_cycles(rtl=ROOT / "rtl" / "catcal_ctrl.sv"):

@@ -81,40 +81,40 @@ that its testbench simulates on the same views. Offsets are nominal except where
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| offset after trim (mV) | ≤ 1.0 | 0.203 | 0.156 | 0.096 | 0.297 | system |
-| offset after trim, worst of 10 seeds (mV) | ≤ 1.0 | 0.383 | 0.367 | 0.413 | 0.326 | system |
-| offset before trim, worst of 10 seeds (mV) | | 5.21 | 5.53 | 5.17 | 5.35 | system |
+| offset after trim (mV) | ≤ 1.0 | 0.097 | 0.051 | 0.025 | 0.197 | system |
+| offset after trim, worst of 10 seeds (mV) | ≤ 1.0 | 0.231 | 0.310 | 0.410 | 0.235 | system |
+| offset before trim, worst of 10 seeds (mV) | | 4.80 | 5.33 | 4.85 | 4.95 | system |
 | done after enable (µs) | ≤ 8 | 6.40 | 6.40 | 6.40 | 6.40 | system |
-| THD after calibration, 2.4 pF (dBc) | ≤ −60 | −81.7 | −80.3 | −79.4 | −80.9 | system |
-| THD after calibration, worst of 10 seeds (dBc) | ≤ −60 | −76.1 | −72.8 | −75.1 | −74.5 | system |
-| THD, 2.4 pF (dBc) | ≤ −60 | −82.6 | −79.8 | −78.9 | −83.0 | thd |
-| UGB, 2.4 pF (MHz) | ≥ 25 | 44.5 | 39.6 | 40.4 | 48.7 | ac |
-| phase margin, 1.6 pF (°) | ≥ 55 | 62.4 | 59.5 | 61.5 | 63.2 | ac |
-| DC loop gain (dB) | | 40.9 | 40.9 | 40.0 | 41.3 | ac |
-| noise, 1 kHz to 10 MHz (µVrms) | ≤ 100 | 53.9 | 54.4 | 60.9 | 47.8 | noise |
+| THD after calibration, 2.4 pF (dBc) | ≤ −60 | −78.4 | −79.7 | −78.6 | −77.3 | system |
+| THD after calibration, worst of 10 seeds (dBc) | ≤ −60 | −74.0 | −72.7 | −75.6 | −72.2 | system |
+| THD, 2.4 pF (dBc) | ≤ −60 | −80.2 | −81.1 | −79.7 | −79.2 | thd |
+| UGB, 2.4 pF (MHz) | ≥ 25 | 44.3 | 39.6 | 40.3 | 48.6 | ac |
+| phase margin, 1.6 pF (°) | ≥ 55 | 62.6 | 59.6 | 61.8 | 63.4 | ac |
+| DC loop gain (dB) | | 41.5 | 41.7 | 40.4 | 42.2 | ac |
+| noise, 1 kHz to 10 MHz (µVrms) | ≤ 100 | 56.2 | 57.2 | 62.9 | 50.5 | noise |
 | trim reach (mV) | ≥ 15 | 22.5 | 23.8 | 24.6 | 20.5 | trim |
-| LSB (mV) | | 0.721 | 0.764 | 0.791 | 0.658 | trim |
-| offset with the code held at −40 and 85 °C, worst of 10 seeds (mV) | ≤ 1.0 | 0.469 | | | | held_offset |
-| supply power, vdd and vdig (mW) | ≤ 0.5 | 0.438 | | | | power |
+| LSB (mV) | | 0.721 | 0.764 | 0.791 | 0.659 | trim |
+| offset with the code held at −40 and 85 °C, worst of 10 seeds (mV) | ≤ 1.0 | 0.619 | | | | held_offset |
+| supply power, vdd and vdig (mW) | ≤ 0.5 | 0.437 | | | | power |
 | DAC current at the first comparison against final (%) | ≤ 1 | 0.0006 | 0.0007 | 0.0001 | 0.0034 | dac_ready |
 | tail reference after a 1 µs supply ramp against its operating point (%) | ≤ 1 | 0.00002 | 0.00004 | 0.00005 | 0.00009 | bias_startup |
-| pair Vds − Vdsat (mV) | ≥ 50 | 362 | 186 | 373 | 345 | headroom |
-| tail Vds − Vdsat (mV), out of reach | ≥ 50 | 75.0 | 37.9 | 71.5 | 72.5 | headroom |
+| pair Vds − Vdsat (mV) | ≥ 50 | 344 | 173 | 354 | 330 | headroom |
+| tail Vds − Vdsat (mV), out of reach | ≥ 50 | 74.8 | 37.8 | 71.3 | 72.4 | headroom |
 | Ron of S1 and S3 (Ω) | ≤ 2000 | 632 | 1330 | 918 | 418 | switch_ron |
 | comparator, 1 mV resolved (ns) | ≤ 10 | 1.72 | 2.66 | 2.35 | 1.26 | comparator |
 | comparator idle current (nA) | ≤ 100 | 18.1 | 15.5 | 23.8 | 13.8 | comparator |
 | comparator offset σ, 10 seeds (mV) | ≤ 5 | 1.79 | 1.73 | | | comparator |
 | DAC carry 31→32, worst of 10 seeds at tt (LSB) | ≤ 0.25 | 0.091 | | | | dac |
-| model THD against transistors (dB) | ≤ 3 | 1.05 | | | | model |
-| model residual after the search (mV) | ≤ 1.0 | 0.428 | 0.447 | 0.481 | 0.401 | model |
-| dynamic range, model (dB), stretch | ≥ 66 | 70.1 | | | | model |
+| model THD against transistors (dB) | ≤ 3 | 0.72 | | | | model |
+| model residual after the search (mV) | ≤ 1.0 | 0.426 | 0.446 | 0.480 | 0.398 | model |
+| dynamic range, model (dB), stretch | ≥ 66 | 69.8 | | | | model |
 | routing violations of catcal_ctrl | 0 | 0 | | | | flow |
 | setup slack, slow and fast, 5 % derate (ns) | ≥ 0 | 77.8 | | | | flow |
 | hold slack, slow and fast, 5 % derate (ns) | ≥ 0 | 0.171 | | | | flow |
 
 The tail headroom row is missed at ss_cold. Three attempts and the analysis that puts it out of
 reach are recorded in doc/attempts/, and the row stays in signoff/pending, printed with its figure.
-THD at the 0.65 V crest, which the row guards, holds at ss_cold (−79.8 dBc). The controller passes
+THD at the 0.65 V crest, which the row guards, holds at ss_cold (−81.1 dBc). The controller passes
 its own testbench (`logic`: 0 failures) and the Icarus reset test (0 unknown outputs). The five
 planted faults are caught; the two that change a block's circuit (the switches' narrow nfet and the
 bias's two-unit reference) patch its layout script and its schematic alike, because the testbenches
@@ -122,26 +122,27 @@ simulate the extraction. The model, the flow's slow and fast corners (the flow t
 so its rows stand in the tt column) and the datasheet's figures are described in doc/datasheet.md,
 which names the run of each figure. The crossings of the corners are in doc/crossings.md.
 
-The phase margin into 1.6 pF at ss_cold is 59.5° with every block extracted, S3 included, against
-66.1° on the schematic (`signoff sim signoff/catcal_ota.toml ac --corner ss_cold`, with and without
+The phase margin into 1.6 pF at ss_cold is 59.6° with every block extracted, S3 included, against
+66.3° on the schematic (`signoff sim signoff/catcal_ota.toml ac --corner ss_cold`, with and without
 `--schematic`; the schematic keeps the top level's wire estimates). At the crossing ss_cold_lowrc
-(ss devices, low resistors and capacitors, −40 °C, 1.71 V) it is 56.0° (doc/crossings.md). It was
-54.3° there before the level-shift bypass capacitors were doubled and the DAC's bit tracks reordered
-(doc/failures.md).
+(ss devices, low resistors and capacitors, −40 °C, 1.71 V) it is 56.1° since P3 to P6 went to
+l = 0.55 (doc/attempts/ota_gain_1.md; doc/crossings.md, made before that change, gives 56.0°). It
+was 54.3° there before the level-shift bypass capacitors were doubled and the DAC's bit tracks
+reordered (doc/failures.md).
 
 ### The trim over temperature
 
 The held_offset testbench trims each of the 10 seeded parts at tt and 27 °C with the closed loop
 (a successive approximation on the sign of out − vin by alter and op, then the better neighbour),
 holds the code and reads |out − vin| at −40 and 85 °C in the same run, so that the part keeps its
-mismatch draw. The worst part reads 0.469 mV at −40 °C, and 0.435 mV is the worst at 85 °C. The
-trimmed residual at 27 °C is at most 0.306 mV. Before the tail reference was changed, a part
+mismatch draw. The worst part reads 0.619 mV at −40 °C, and 0.344 mV is the worst at 85 °C. The
+trimmed residual at 27 °C is at most 0.320 mV. Before the tail reference was changed, a part
 trimmed for +6 mV read +1.09 mV at 85 °C and −0.80 mV at −40 °C.
 
 The untrimmed offset is mostly the PMOS mirrors' (about 70 % of its variance, against 1.23 mV σ for
 the pair). Longer mirrors, the direct cure, cost the phase margin at ff_cold, so only the level-shift
 sinks were changed (two tail units in series, 0.26 mV σ against 0.65 mV). Over the 10 seeds of the
-held_offset testbench at tt, the untrimmed offset is 0.56 to 5.78 mV. Seeds do not name the same
+held_offset testbench at tt, the untrimmed offset is 0.42 to 4.27 mV. Seeds do not name the same
 part across a change of the device count (every drawn block changed it), or across testbenches, so
 these are spreads, not parts. The system testbench's 10 seeds spread 3.1 to 3.4 mV σ at the four
 corners (doc/yield.md), and the per-device sensitivities on the schematic at tt give 2.7 mV σ in
@@ -171,7 +172,7 @@ pitches (0 failures).
 | Block | Matching | Area (µm²) | Own row, extracted, over the four corners |
 |---|---|---|---|
 | cc_bias | ΔVgs/R cell as 80 fingers of 10 µm in two mirrored rows (the iref diode, its copy beside it and the eight wide devices interleaved), PMOS 1:8 and 4:2 mirrors as common-centroid rows with dummies, the source resistor as three segments with a dummy on each side, the 17 DAC reference units in two columns between dummy rows | 8598.5 | tail unit current at 85 °C over −40 °C, 1.319 to 1.322 (1.15 to 1.5) |
-| cc_ota | input pair ABBA over 8 fingers a side with a dummy at each end, each mirror interdigitated ABBA with dummies, the level-shift sink stacks common-centroid, the tail's 16 fingers beside the pair, tap rings, the 0.8 pF MIM capacitors over the PMOS mirrors | 5560.9 | open-loop gain into 2 pF with the DAC at code 32, 40.01 to 41.41 dB (≥ 40) |
+| cc_ota | input pair ABBA over 8 fingers a side with a dummy at each end, each mirror interdigitated ABBA with dummies, the level-shift sink stacks common-centroid, the tail's 16 fingers beside the pair, tap rings, the 0.8 pF MIM capacitors over the PMOS mirrors | 5560.9 | open-loop gain into 2 pF with the DAC at code 32, 40.45 to 42.23 dB (≥ 40) |
 | cc_trimdac | 63 units and the half unit, one native nfet_05v0_nvt (w = 0.42, l = 20) a slot, in two columns of 34 rows with a dummy row at each end, bit 5 alternating between the columns, the other bits in pairs of rows mirrored about the centre, bit tracks ordered by unit count | 4226.6 (goal ≤ 6000) | full-scale current 17.6 to 18.6 µA (15.8 to 20.0) |
 | cc_switches | each transmission gate over its own break-before-make logic, S1 beside S2 and S4 beside S3, the inn side the mirror image of the inp side, one finger a gate device | 1512.2 | Ron of S1 and S3, 417.6 to 1330.4 Ω (≤ 2000) |
 | cc_comparator | input pair D A B B A D with A and B drain to drain, the latch, precharge and logic mirrored about the pair's axis, the clocked devices and the logic away from the pair, three tap rings | 1742.0 | 1 mV resolved, clock to q, 1.26 to 2.67 ns (≤ 10) |
@@ -203,7 +204,7 @@ edge and never enter the channel. The macro measures 186.75 × 165.61 µm (30 92
 
 signoff/catcal_ota_macro.toml lists the macro alone, with its layout and LEF. It passes DRC, LVS and
 the LEF check, and its one row runs the system testbench at tt on the whole macro, flattened and
-extracted: the offset after the macro's own calibration is 0.203 mV (≤ 1.0). Its LVS netlist is
+extracted: the offset after the macro's own calibration is 0.097 mV (≤ 1.0). Its LVS netlist is
 written by make from spice/ without the top level's wire estimates, which only the simulations of
 the blocks' configuration carry. `make wires` extracts the macro and the blocks and holds the
 macro's top-level wiring on each inner net under its estimate in spice/catcal_ota.spice.
@@ -219,6 +220,88 @@ macro's top-level wiring on each inner net under its estimate in spice/catcal_ot
 | vbd | 7.3 | 10 |
 
 ![catcal_ota](doc/catcal_ota.png)
+
+## catcal_fd, the fully differential buffer
+
+catcal_fd is the fully differential form of catcal_ota, beyond the specification and built on
+first-cut transistors. It takes 1.0 Vppd (0.5 Vpp a side, in antiphase) about an input common mode
+near vcm = 0.9 V on vinp and vinn and drives outp and outn, 2 pF ±20 % a side. It trims its own
+differential offset at power-up with catcal_ota's bias, DAC, comparator, switches (twice) and
+controller, reused unchanged. The amplifier is a differential difference amplifier: pair A compares
+inp with fbp (outp in normal mode) and pair B inn with fbn (outn), so each pair sees only its own
+small error, and the two share the mirror nodes tl and tr. Common-mode feedback holds the output
+common mode at the input common mode, so the pairs stay balanced at any input common mode in range
+and a trim made with every gate at vcm holds there too.
+
+```
+        vdd ──┬───────────────┬────────────────────┬───────────────┐
+              P3 ══ 1:1 ══ P5                      P4 ══ 1:1 ══ P6
+          tl ─┤ (gates 0.3 V  ├──► outn        tr ─┤ (gates 0.3 V  ├──► outp
+              │  below tl)    cascode (vcas)       │  below tr)    cascode (vcas)
+              │               fixed part (vbn) ║ cmfb part (cmfb)  fixed part (vbn) ║ cmfb part (cmfb)
+   pair A: M1A (inp) → tr, M2A (fbp) → tl, tail M9A (8 units on vbn)
+   pair B: M1B (inn) → tl, M2B (fbn) → tr, tail M9B (8 units on vbn)
+   cc_cmfb: (outp against inp) + (outn against inn) ──► pmos mirror 1:3 ──► diode ──► cmfb
+   cc_switches, one a side: vinp or vcm → inp, outp or vcm → fbp; vinn or vcm → inn, outn or vcm → fbn
+   cc_trimdac ──► tl, tr      cc_comparator: outp against outn ──► cmp      catcal_ctrl, unchanged
+```
+
+| Block | Netlist | Ports |
+|---|---|---|
+| cc_fd_ota | spice/cc_fd_ota.spice | vdd vss inp inn fbp fbn outp outn vbn cmfb tl tr |
+| cc_cmfb | spice/cc_cmfb.spice | vdd vss outp outn inp inn vbn cmfb |
+| catcal_fd | spice/catcal_fd.spice | vdd vss vinp vinn vcm outp outn iref c0 … c5 half in_vcm fb_open cmp_clk cmp |
+| catcal_fd_core | spice/catcal_fd.spice | the ports of catcal_fd, then fbp_sw fbp fbn_sw fbn cmfb_sense cmfb |
+
+catcal_fd_core keeps the switches' side of fbp and fbn apart from the amplifier's, and cc_cmfb's
+output apart from the sinks' gate, so that fd_ac breaks the differential loop with a Tian probe in
+each feedback path, driven in antiphase, and the CM loop with a probe at cmfb. Each output sink is a
+fixed part on vbn and a cmfb part on cmfb under one cascode, which holds the DC loop gain above
+40 dB. cc_cmfb draws about 17 µA at tt.
+
+The rows are the project's own, named fd_ and not locked, in signoff/catcal_fd.toml. cc_fd_ota and
+cc_cmfb are simulated on the schematic with wire estimates (they are not drawn yet); the reused
+blocks and the testbenches' standard cells from their extraction. The figures below come from
+`signoff run signoff/catcal_fd.toml` in `make test` of the last CI run, read from
+build/signoff/catcal_fd/spec/values.csv; their view is the schematic of cc_fd_ota and cc_cmfb with
+the other blocks extracted. Offset is
+(outp − outn) − (vinp − vinn) with both inputs at 0.9 V.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| fd_main_tt: offset after the IP's own trim (mV) | ≤ 1.0 | 0.352 | | | | fd_system |
+| fd_main_thd_tt: THD after the IP's own trim, 1.0 Vppd, 2.4 pF a side (dBc) | ≤ −60 | −88.9 | | | | fd_system |
+| fd_offset_trimmed, worst of 10 seeds (mV), missed | ≤ 1.0 | 0.338 | 0.804 | 0.439 | 1.064 | fd_calibration |
+| fd_offset_untrimmed, worst of 10 seeds (mV) | | 7.51 | 7.94 | 7.53 | 7.70 | fd_calibration |
+| fd_cal_done (µs) | ≤ 8 | 6.40 | 6.40 | 6.40 | 6.40 | fd_calibration |
+| fd_thd, 2.4 pF a side, vicm 0.9 V (dBc) | ≤ −60 | −88.9 | −79.5 | −88.3 | −91.2 | fd_thd |
+| fd_input_cm_thd, vicm 0.85 and 0.95 V, the worse (dBc) | ≤ −60 | | −61.0 | −76.7 | | fd_thd |
+| fd_ugb, 2.4 pF a side (MHz) | ≥ 25 | 44.8 | 40.8 | 41.2 | 48.4 | fd_ac |
+| fd_phase_margin, 1.6 pF a side (°) | ≥ 55 | 65.4 | 61.8 | 64.2 | 66.3 | fd_ac |
+| fd_cm_phase_margin, 1.6 and 2.4 pF, the smaller (°) | ≥ 55 | 56.7 | 57.0 | 56.0 | 57.7 | fd_ac |
+| fd_gain, DC loop gain at code 32 (dB) | ≥ 40 | 45.4 | 45.7 | 44.0 | 46.5 | fd_ac |
+| fd_noise, 1 kHz to 10 MHz, differential (µVrms), missed at ss_hot | ≤ 100 | 91.1 | 90.1 | 100.4 | 83.6 | fd_noise |
+| fd_trim_range, the smaller sign (mV) | ≥ 15 | 22.1 | 22.9 | 24.0 | 20.5 | fd_trim |
+| fd_held_offset, code held at −40 and 85 °C, worst of 10 seeds (mV) | ≤ 1.0 | 0.803 | | | | fd_held_offset |
+| fd_cm_error, worst of 10 seeds (mV), missed | ≤ 20 | 18.8 | 21.8 | 17.3 | 21.1 | fd_cm |
+| fd_input_cm_offset, vicm 0.85 and 0.95 V, worst of 10 seeds (mV) | ≤ 1.0 | | 0.433 | 0.323 | | fd_input_cm |
+| fd_cm_startup, output CM against input CM 1 µs after the supply ramp (mV) | ≤ 20 | 2.07 | 2.42 | 0.79 | 3.64 | fd_cm_startup |
+| fd_power, calibration idle, vdd and vdig (mW) | ≤ 0.8 | 0.755 | | | | fd_power |
+
+Three rows are missed and stand in signoff/pending with their figures. The output CM error over
+the seeds comes from the ratio errors of cc_cmfb's mirror chain, about 2n·kT/q for each unit of
+ratio error, since the sense pairs work in weak inversion. Larger mirrors lower the poles of the CM
+loop, whose crossover is set by the cmfb part's current; three attempts are recorded in
+doc/attempts/fd_cm_error_1.md to _3.md. The trimmed offset follows it: the trim is found with fbp
+and fbn at vcm, and in normal mode they sit the CM error away from inp and inn, which unbalances
+pairs A and B. The noise misses at ss_hot by 0.4 %; its largest source is the flicker noise of the
+sinks' cmfb parts, which longer devices cut at the cost of the THD at the 0.6 V trough. The planted
+fault (cc_cmfb's sense drains joined crosswise, tests/faults/cmfb_crossed_drains.patch) is caught by
+fd_cm_startup. Design failures met on the way are in doc/failures.md, and the review findings F1 to
+F3 in doc/design_review.rst.
+
+`make sim` runs fd_system at tt beside catcal_ota's system testbench: power-up, calibration by the
+controller, then the tone through the IP's switches, printing the trimmed offset and the THD.
 
 ## Use
 

@@ -64,34 +64,34 @@ model. The runs are listed under Runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|
-| offset after trim | nominal, 2.4 pF | 0.096 | 0.203 | 0.297 | mV | ≤ 1.0 | extracted | A |
-| offset after trim, worst of 10 seeds | each corner | 0.326 | 0.383 | 0.413 | mV | ≤ 1.0 | extracted | A |
-| offset before trim, worst of 10 seeds | each corner | 5.17 | 5.21 | 5.53 | mV | | extracted | A |
-| offset with the code held, worst of 10 seeds | trimmed at 27 °C, read at −40 and 85 °C, tt | | 0.469 | | mV | ≤ 1.0 (project) | extracted | A |
-| offset after trim at 27 °C, worst of the same 10 seeds | tt | | 0.306 | | mV | | extracted | A |
+| offset after trim | nominal, 2.4 pF | 0.025 | 0.097 | 0.197 | mV | ≤ 1.0 | extracted | A |
+| offset after trim, worst of 10 seeds | each corner | 0.231 | 0.231 | 0.410 | mV | ≤ 1.0 | extracted | A |
+| offset before trim, worst of 10 seeds | each corner | 4.80 | 4.80 | 5.33 | mV |  | extracted | A |
+| offset with the code held, worst of 10 seeds | trimmed at 27 °C, read at −40 and 85 °C, tt |  | 0.619 |  | mV | ≤ 1.0 (project) | extracted | A |
+| offset after trim at 27 °C, worst of the same 10 seeds | tt |  | 0.320 |  | mV |  | extracted | A |
 | LSB drift, −40 °C against 27 °C | tt, ss with high R, ff with low R | −0.66 | −0.60 | −0.60 | % | | extracted | E |
 | LSB drift, 85 °C against 27 °C | tt, ss with high R, ff with low R | 2.97 | 3.04 | 3.15 | % | | extracted | E |
 | calibration time | cal_en rising to done | 6.40 | 6.40 | 6.40 | µs | ≤ 8 | extracted | A |
 | DAC current at the first comparison against final | cal_en 50 ns after rst_n | 0.0001 | 0.0006 | 0.0034 | % | ≤ 1 (project) | extracted | A |
-| THD | 0.5 Vpp, 100 kHz, 2.4 pF | −83.0 | −82.6 | −78.9 | dBc | ≤ −60 | extracted | A |
-| THD after calibration | 0.5 Vpp, 100 kHz, 2.4 pF | −81.7 | −81.7 | −79.4 | dBc | ≤ −60 | extracted | A |
-| THD after calibration, worst of 10 seeds | each corner | −76.1 | −76.1 | −72.8 | dBc | ≤ −60 (project) | extracted | A |
-| unity-gain bandwidth | 2.4 pF | 39.6 | 44.5 | 48.7 | MHz | ≥ 25 | extracted | A |
-| phase margin | 1.6 pF | 59.5 | 62.4 | 63.2 | ° | ≥ 55 | extracted | A |
-| DC loop gain | | 40.0 | 40.9 | 41.3 | dB | | extracted | A |
-| input-referred noise | 1 kHz to 10 MHz, .noise | 47.8 | 53.9 | 60.9 | µVrms | ≤ 100 | extracted | A |
-| supply power, vdd and vdig | calibration idle | | 0.438 | | mW | ≤ 0.5 at tt | extracted | A |
+| THD | 0.5 Vpp, 100 kHz, 2.4 pF | −81.1 | −80.2 | −79.2 | dBc | ≤ −60 | extracted | A |
+| THD after calibration | 0.5 Vpp, 100 kHz, 2.4 pF | −79.7 | −78.4 | −77.3 | dBc | ≤ −60 | extracted | A |
+| THD after calibration, worst of 10 seeds | each corner | −75.6 | −74.0 | −72.2 | dBc | ≤ −60 (project) | extracted | A |
+| unity-gain bandwidth | 2.4 pF | 39.6 | 44.3 | 48.6 | MHz | ≥ 25 | extracted | A |
+| phase margin | 1.6 pF | 59.6 | 62.6 | 63.4 | ° | ≥ 55 | extracted | A |
+| DC loop gain |  | 40.4 | 41.5 | 42.2 | dB |  | extracted | A |
+| input-referred noise | 1 kHz to 10 MHz, .noise | 50.5 | 56.2 | 62.9 | µVrms | ≤ 100 | extracted | A |
+| supply power, vdd and vdig | calibration idle |  | 0.437 |  | mW | ≤ 0.5 at tt | extracted | A |
 | controller power, flow estimate | 10 MHz, typical Liberty, 0.1 toggles a cycle at the inputs | | 22.6 | | µW | | routed netlist | A |
 | trim reach, input-referred | smaller sign | 20.5 | 22.5 | 24.6 | mV | ≥ 15 | extracted | A |
-| LSB, input-referred | | 0.658 | 0.721 | 0.791 | mV | | extracted | A |
+| LSB, input-referred |  | 0.659 | 0.721 | 0.791 | mV |  | extracted | A |
 | iref for a 15 mV reach at ff_cold, at least | trim testbench, `--at iref_ua` | | 7 | | µA | | extracted | F |
 | gain error | DC, 0.85 to 0.95 V | 0.817 | 0.863 | 0.955 | % | | extracted | C |
 | slew rate, rising | 20 to 80 % of 0.5 V, 2.4 pF | 23.4 | 30.3 | 30.9 | V/µs | | extracted | C |
 | slew rate, falling | 80 to 20 % of 0.5 V, 2.4 pF | 17.9 | 23.6 | 24.0 | V/µs | | extracted | C |
 | CMRR | 100 kHz | 68.6 | 69.1 | 69.4 | dB | | extracted | C |
 | PSRR of vdd | 100 kHz | 60.8 | 63.1 | 65.3 | dB | | extracted | C |
-| input pair Vds − Vdsat | input at 0.65 and 1.15 V | 186 | 362 | 373 | mV | ≥ 50 (project) | extracted | A |
-| tail Vds − Vdsat | input at 0.65 and 1.15 V | 37.9 | 75.0 | 75.0 | mV | ≥ 50 (project), missed at ss_cold | extracted | A |
+| input pair Vds − Vdsat | input at 0.65 and 1.15 V | 173 | 344 | 354 | mV | ≥ 50 (project) | extracted | A |
+| tail Vds − Vdsat | input at 0.65 and 1.15 V | 37.8 | 74.8 | 74.8 | mV | ≥ 50 (project), missed at ss_cold | extracted | A |
 | tail reference after a 1 µs supply ramp against its operating point | cc_ota as the load | 0.00002 | 0.00002 | 0.00009 | % | ≤ 1 (project) | extracted | A |
 | Ron of S1 and S3 | 0.6 to 1.2 V | 418 | 632 | 1330 | Ω | ≤ 2000 (project) | extracted | A |
 | comparator resolution time | 1 mV, clock to q | 1.26 | 1.72 | 2.66 | ns | ≤ 10 (project) | extracted | A |
@@ -99,22 +99,22 @@ model. The runs are listed under Runs.
 | DAC carry 31 to 32 | worst of 10 seeds, tt | | 0.091 | | LSB | ≤ 0.25 (project) | extracted | A |
 | DAC unit current σ | rms of 10 seeds' estimate, tt | | 0.61 | | % | | extracted | A |
 | capacitance on vbd | | 1.34 | 1.39 | 1.42 | pF | | extracted | A |
-| open-loop gain of cc_ota alone | 2 pF, DAC at code 32 | 40.01 | 40.90 | 41.41 | dB | ≥ 40 (project) | cc_ota extracted, cc_bias and cc_trimdac schematic | A |
+| open-loop gain of cc_ota alone | 2 pF, DAC at code 32 | 40.45 | 41.51 | 42.23 | dB | ≥ 40 (project) | cc_ota extracted, cc_bias and cc_trimdac schematic | A |
 | DAC full-scale current | cc_trimdac with cc_bias | 17.6 | 18.6 | 18.6 | µA | 15.8 to 20.0 (project) | cc_trimdac extracted, cc_bias schematic | A |
 | tail unit current, 85 °C over −40 °C | cc_bias alone, drain at 0.4 V | 1.319 | 1.321 | 1.322 | | 1.15 to 1.5 (project) | extracted | A |
-| model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.67 | 1.05 | 1.89 | dB | ≤ 3 at tt | model | A, D |
-| residual offset after the search | half LSB, comparator, carry | 0.401 | 0.428 | 0.481 | mV | ≤ 1.0 (project) | model | A |
-| dynamic range | 0.5 Vpp sine over the noise | 69.0 | 70.1 | 71.2 | dB | ≥ 66 (stretch) | model | A |
-| slew rate | largest output current, 2.4 pF | 23.1 | 30.7 | 31.7 | V/µs | | model | A |
+| model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.67 | 0.72 | 1.89 | dB | ≤ 3 at tt | model | A, D |
+| residual offset after the search | half LSB, comparator, carry | 0.398 | 0.426 | 0.480 | mV | ≤ 1.0 (project) | model | A |
+| dynamic range | 0.5 Vpp sine over the noise | 68.8 | 69.8 | 70.8 | dB | ≥ 66 (stretch) | model | A |
+| slew rate | largest output current, 2.4 pF | 23.2 | 30.7 | 31.6 | V/µs | | model | A |
 | calibration yield | within 1.0 mV, 100000 draws a corner | 100.000 | 100.000 | 100.000 | % | | model | D |
 
 The figures of the whole buffer in run A come from the sign-off testbenches, whose netlists carry
 every block's extraction, and signoff's own table labels each row by that view. The blocks' own rows
 (open-loop gain, full-scale current, tail ratio) come from each block's configuration, which extracts
 that block alone. The tail headroom row is missed at ss_cold and is out of reach (doc/attempts/). The
-THD that it guards holds there, at −79.8 dBc. The phase margin at ss_cold is 59.5° extracted (run A)
-against 66.1° on the schematic (run G), and 56.0° at the crossing with low resistors and capacitors
-(run E).
+THD that it guards holds there, at −81.1 dBc. The phase margin at ss_cold is 59.6° extracted (run A)
+against 66.3° on the schematic (run G), and 56.1° at the crossing with low resistors and capacitors
+(doc/attempts/ota_gain_1.md; run E gave 56.0° before P3 to P6 went to l = 0.55).
 
 The held offset is the trim's drift with temperature. The held_offset testbench finds each seeded
 part's code at 27 °C by a successive approximation with the loop closed, holds it, and reads the
@@ -146,19 +146,19 @@ on the same netlists as the sign-off testbenches (catcal/model_bench.py, bench `
 
 | Quantity | Equation | Parameters from |
 |---|---|---|
-| gain error | DC, 0.85 to 0.95 V | 0.817 | 0.863 | 0.955 | % | | extracted | C |
+| gain error | 1 / (1 + A0) | A0 = Gm / gout of the transfer table |
 | integration gain | A0 (1 − exp(−T Gm / (A0 CL))) | T, eight clock periods of catcal_ctrl |
 | residual after the search | LSB / 2 + \|Vos,cmp\| / G + \|carry\| LSB | LSB and carry from op points at codes 0, 31, 32 and 63, Vos,cmp by bisection of the comparator testbench |
 | slew | Imax / CL | output current at ±0.4 V of differential input |
 | distortion | CL dvo/dt = I(vin − vo, vo) | I fitted to a dc table of the buffer with its output held |
 | noise | Sw (f2 − f1) + Sw fc ln(f2 / f1) | Sw and fc fitted to the .noise density |
-| dynamic range | 0.5 Vpp sine over the noise | 69.0 | 70.1 | 71.2 | dB | ≥ 66 (stretch) | model | A |
+| dynamic range | 20 log10(0.177 V / vn) | vn from the noise line |
 
 The transfer table has 7 differential inputs from −6 to 6 mV and 15 output levels from 0.55 to
 1.25 V, and the fit is a polynomial of order 3 in the input and 6 in the output. At tt the model's
-THD is −81.6 dBc against −82.6 dBc from the transistors, and at the other corners it lies 0.7 to
-1.9 dB above them (run D). The model's A0 (41.1 dB at tt) is 0.2 dB above the loop gain of the ac
-testbench.
+THD is −79.5 dBc against −80.2 dBc from the transistors (run A), and at the other corners it lay
+0.7 to 1.9 dB above them in run D. The model's A0 (41.7 dB at tt) is 0.2 dB above the loop gain of
+the ac testbench (run A).
 
 The calibration yield draws the untrimmed offset, the comparator offset and the carry error from the
 spreads of 10 seeded runs at each corner, recorded in doc/yield.md, and runs the controller's search
@@ -269,3 +269,8 @@ level's wire estimates between them, except the blocks' own rows as marked. Run 
 (THD agreement, dynamic range) and at every corner (residual). It simulates the transistors' THD for
 the model at tt alone, and run D, which asks the model testbench for it at every corner
 (`-D model_thd_corners=all`), gives the THD against the transistors at the other three corners.
+
+Runs C, D and E were made before P3 to P6 of cc_ota went to l = 0.55 and N7, N8 to w = 7, l = 1.25
+(doc/attempts/ota_gain_1.md), and were not made again since; their figures are of that earlier
+cc_ota. Run A's figures of the same quantities moved by up to 3.3 dB (THD after calibration at tt)
+and 0.41 mV (offsets) across that change.
