@@ -154,11 +154,16 @@ as iref^0.8, because the tail no longer follows iref while the DAC units do. At 
 is smallest, the trim testbench (`--at iref_ua=7,8,10,12`) gives 15.5, 17.2, 20.5 and 23.8 mV, so
 iref must stay above 7 µA (30 % low). At 12 µA the LSB reaches 0.914 mV at ss_hot.
 
-The last run of `.ci/run` on a fresh clone (commit 4acb5ec) took 19 minutes on 8 cores, with `make
-sim` beside `make test` and the seven configurations side by side, of which the catcal_ota rows took
-16 minutes and its planted faults 2. It ends in SIGNOFF OPEN for catcal_ota, whose one open row is
-the tail headroom, and SIGNOFF PASS for the five blocks and the macro. Its values.csv of every
-configuration equals that of run A.
+The last run of `.ci/run` on a fresh clone with an empty HOME took 32.1 minutes on 8 cores and
+printed a CPU time of 13,873 s (user and system, children included), with `make sim` beside `make
+test` and the eight configurations side by side. Both are over the 30 minutes and 12,000 s set for
+CI. On this machine one run of catcal_ota's system testbench at tt, alone, took 135 s of CPU with
+the tolerances of before (reltol 1e-4, 5 ns), against 67 s on the machine of the change that
+shortened it to 22 µs; catcal_ota's
+system testbench and catcal_fd's calibration testbench take most of the time. The run ends in
+SIGNOFF OPEN for catcal_ota, whose one open row is the tail headroom, SIGNOFF OPEN for catcal_fd,
+whose open rows are the three in signoff/pending, and SIGNOFF PASS for the five blocks and the
+macro.
 
 ## Layout
 

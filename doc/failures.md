@@ -119,6 +119,11 @@ schematic, at tt unless a corner is named.
   so the pitch came out at 1.3 µm. Fix: the pitch is taken from the working units only.
 - **No `sta::cmd_corner` in this OpenROAD.** Its timer uses scenes. Fix: the flow script asks for
   `sta::design_power [sta::cmd_scene]`.
+- **The model testbench gave no value after the thd testbench was shortened.** It simulates
+  benches/thd.sp itself and read its own window, 10 to 30 µs, from a record that now ends at 12 µs,
+  so model_thd_agreement and model_residual failed in CI, and with them the bias fault, whose row
+  then failed without the fault too. Fix: the model testbench reads the thd row's window, one period
+  from 2 µs (0.72 dB against 0.72 dB before at tt).
 
 ## Drawn core
 
