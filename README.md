@@ -159,11 +159,10 @@ printed a CPU time of 13,873 s (user and system, children included), with `make 
 test` and the eight configurations side by side. Both are over the 30 minutes and 12,000 s set for
 CI. On this machine one run of catcal_ota's system testbench at tt, alone, took 135 s of CPU with
 the tolerances of before (reltol 1e-4, 5 ns), against 67 s on the machine of the change that
-shortened it to 22 µs; catcal_ota's
-system testbench and catcal_fd's calibration testbench take most of the time. The run ends in
-SIGNOFF OPEN for catcal_ota, whose one open row is the tail headroom, SIGNOFF OPEN for catcal_fd,
-whose open rows are the three in signoff/pending, and SIGNOFF PASS for the five blocks and the
-macro.
+shortened it to 22 µs; catcal_ota's system testbench and catcal_fd's calibration testbench take most
+of the time. The run ends in SIGNOFF OPEN for catcal_ota, whose one open row is the tail headroom,
+SIGNOFF OPEN for catcal_fd, whose open rows are the three in signoff/pending, and SIGNOFF PASS for
+the five blocks and the macro.
 
 ## Layout
 
