@@ -3,9 +3,9 @@ catcal_fd system: power-up, calibration by the controller, then a 1.0 vppd tone 
 .include controller.spi
 .include fd_power_up.spi
 
-* reltol 1e-3 and a 10 ns step until the tone starts, 1e-4 for the tone: on two seeded parts
-* (tt 1 and ff_cold 9 of catcal_ota) the code, the offsets and the thd read as with 1e-4 and 5 ns
-* throughout, to 0.01 db, in two thirds of the time
+* reltol 1e-3 and a 10 ns step until the tone starts, 1e-4 for the tone, as in system.sp. here the
+* nominal part at tt read the same code and offsets as with 1e-4 and 5 ns throughout, and a thd
+* 0.02 db apart (-88.86 against -88.88 dbc). the stop at 10.9 us must stay before t_tone
 .options reltol=1e-3 vntol=1e-7
 
 .control

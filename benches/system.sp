@@ -8,7 +8,7 @@ catcal_ota system: power-up, calibration by the controller, offset and thd throu
 .param t_ramp=1u t_reset=2u t_enable=2.05u t_tone=11u
 * reltol 1e-3 and a 10 ns step until the tone starts, 1e-4 for the tone: on two seeded parts
 * (tt 1 and ff_cold 9 of catcal_ota) the code, the offsets and the thd read as with 1e-4 and 5 ns
-* throughout, to 0.01 db, in two thirds of the time
+* throughout, to 0.01 db, in two thirds of the time. the stop at 10.9 us must stay before t_tone
 .options reltol=1e-3 vntol=1e-7
 
 * supplies, analog and digital
