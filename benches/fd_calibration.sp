@@ -4,8 +4,8 @@ catcal_fd calibration: power-up and calibration by the controller, offset before
 .include fd_power_up.spi
 
 * reltol 1e-3 and a 10 ns step: four seeded parts (tt 3, ss_cold 7, ss_hot 6, ff_cold 7) read the
-* same code and the same offsets to 0.1 uV as at 1e-4 and 5 ns, in about half the time. the tone
-* runs keep 1e-4. done rises near 8.45 us, and the offset after trim is read from 9.5 to 10 us
+* same code and the same offsets to 1 uV as at 1e-4 and 5 ns, in about half the time. done rises
+* near 8.45 us, and the offset after trim is read from 9.5 to 10 us
 .options reltol=1e-3 vntol=1e-7
 
 .control

@@ -25,7 +25,11 @@ cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 
 * 10 mhz clock, reset and enable from the chip
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+* the clock is a sine that the kit inverter at the controller's input squares into 1.7 ns edges: a
+* pulse source's four breakpoints a period set most of the run's time points, and nothing but the
+* controller sees the clock. its phase puts each rising edge of the controller's clock 3.3 ns ahead
+* of a pulse's and 4 ns ahead of the enable, which the next edge takes, as with the pulse
+vclk clk_src 0 sin({vdd/2} {vdd/2} 10meg 0 0 18)
 vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+2n} {vdd})
 ven cal_en 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
 xctrl vdig clk_src rst_n cal_en cmp c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk done catcal_ctrl_cells

@@ -6,9 +6,8 @@ catcal_ota system: power-up, calibration by the controller, offset and thd throu
 * the offset after trim is read from 9.5 to 10.5 us, the tone starts at t_tone, and the thd is read
 * over its one period from 12 to 22 us, where the run ends
 .param t_ramp=1u t_reset=2u t_enable=2.05u t_tone=11u
-* reltol 1e-3 and a 10 ns step until the tone starts, 1e-4 for the tone: on two seeded parts
-* (tt 1 and ff_cold 9 of catcal_ota) the code, the offsets and the thd read as with 1e-4 and 5 ns
-* throughout, to 0.01 db, in two thirds of the time. the stop at 10.9 us must stay before t_tone
+* reltol 1e-3 and a 10 ns step: the nominal parts at tt and ff_cold and two seeded parts (tt 1 and
+* ff_cold 9) read the same code, the offsets to 0.1 uV and the thd to 0.01 db as with 1e-4 and 5 ns
 .options reltol=1e-3 vntol=1e-7
 
 * supplies, analog and digital
@@ -31,7 +30,11 @@ xdut vdd 0 vin vcm out iref_pin c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cm
 cload out 0 {cload}
 
 * 10 mhz clock, reset and enable from the chip
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+* the clock is a sine that the kit inverter at the controller's input squares into 1.7 ns edges: a
+* pulse source's four breakpoints a period set most of the run's time points, and nothing but the
+* controller sees the clock. its phase puts each rising edge of the controller's clock 3.3 ns ahead
+* of a pulse's and 4 ns ahead of the enable, which the next edge takes, as with the pulse
+vclk clk_src 0 sin({vdd/2} {vdd/2} 10meg 0 0 18)
 vrst rst_n 0 pwl(0 0 {t_reset} 0 {t_reset+2n} {vdd})
 ven cal_en 0 pwl(0 0 {t_enable} 0 {t_enable+2n} {vdd})
 xctrl vdig clk_src rst_n cal_en cmp c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk done catcal_ctrl_cells
@@ -41,11 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vin) v(vdd) v(cal_en) v(done) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
-stop when time gt 10.9u
 tran 2n 22u 0 10n
-delete all
-option reltol=1e-4
-resume
 
 * done must read low at enable
 meas tran t_enable when v(cal_en)=0.9 rise=1

@@ -2,7 +2,8 @@ catcal_ota thd: unity gain in normal mode, controller held in reset, 0.5 vpp at 
 .include ../spice/catcal_ota.spice
 .include controller.spi
 
-.options reltol=1e-4 vntol=1e-7
+* reltol 1e-3 and a 10 ns step: at the four corners the thd reads as with 1e-4 and 5 ns, to 0.01 db
+.options reltol=1e-3 vntol=1e-7
 
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
@@ -20,7 +21,10 @@ xdut vdd 0 vin vcm out iref_pin c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk cm
 cload out 0 {cload}
 
 * reset holds code 32 and normal mode
-vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+* the clock is a sine that the kit inverter at the controller's input squares: a pulse source's four
+* breakpoints a period set most of the run's time points, and nothing but the controller sees the
+* clock
+vclk clk_src 0 sin({vdd/2} {vdd/2} 10meg)
 vrst rst_n 0 0
 ven cal_en 0 0
 xctrl vdig clk_src rst_n cal_en cmp c0 c1 c2 c3 c4 c5 half in_vcm fb_open cmp_clk done catcal_ctrl_cells
@@ -32,7 +36,7 @@ set wr_vecnames
 save v(out) v(vin)
 * the thd is read over the one period from 2 us, where it equals the two periods from 10 us of a
 * 30 us run to 0.01 db at the four corners
-tran 2n 12u 0 5n
+tran 2n 12u 0 10n
 wrdata thd.txt v(out) v(vin)
 .endc
 .end

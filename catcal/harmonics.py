@@ -24,15 +24,20 @@ def thd_dbc(time, signal, f0, start, periods, harmonics=10, points_per_period=10
     return 10 * np.log10(spectrum[bins].sum() / fundamental)
 
 
+def parser():
+    """The command line, which a testbench's post command in a configuration also holds."""
+    result = argparse.ArgumentParser(description="THD of a wrdata transient")
+    result.add_argument("file")
+    result.add_argument("--signal", default="v(out)")
+    result.add_argument("--f0", default="100k")
+    result.add_argument("--start", required=True, help="window start, e.g. 30u")
+    result.add_argument("--periods", type=int, default=2)
+    result.add_argument("--name", default="thd_dbc")
+    return result
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="THD of a wrdata transient")
-    parser.add_argument("file")
-    parser.add_argument("--signal", default="v(out)")
-    parser.add_argument("--f0", default="100k")
-    parser.add_argument("--start", required=True, help="window start, e.g. 30u")
-    parser.add_argument("--periods", type=int, default=2)
-    parser.add_argument("--name", default="thd_dbc")
-    args = parser.parse_args(argv)
+    args = parser().parse_args(argv)
 
     try:
         waves = read_wrdata(args.file)

@@ -3,19 +3,22 @@ import json
 import math
 import os
 import re
+import shlex
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from catcal import model
+from catcal import harmonics, model
 from catcal.harmonics import thd_dbc
 from catcal.runs import FigureError, read_figures
-from catcal.waveform import WaveformError, column, read_wrdata
+from catcal.waveform import WaveformError, column, parse_si, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+CONFIG = ROOT / "signoff" / "catcal_ota.toml"
 
 # the controller runs from the chip's 10 MHz clock
 CLOCK_HZ = 10e6
@@ -150,12 +153,36 @@ def noise_parameters(run_folder, load):
     return model.fit_noise(frequency, column(spectrum, "inoise_spectrum"))
 
 
+def thd_window(config=CONFIG):
+    """Start and periods of the thd testbench's window, read from its post command in the configuration,
+    so that the model's THD is compared on the record that the thd row reads."""
+    try:
+        with open(config, "rb") as handle:
+            benches = tomllib.load(handle).get("bench", [])
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError(f"{config}: {error}") from error
+    posts = [bench.get("post", "") for bench in benches if bench.get("name") == "thd"]
+    if len(posts) != 1:
+        raise BenchError(f"{config}: {len(posts)} thd testbenches, one wanted")
+    words = shlex.split(posts[0])
+    if "catcal.harmonics" not in words:
+        raise BenchError(f"{config}: the thd testbench's post command runs no catcal.harmonics")
+    try:
+        args = harmonics.parser().parse_args(words[words.index("catcal.harmonics") + 1:])
+    except SystemExit as error:
+        raise BenchError(f"{config}: the thd testbench's post command does not parse") from error
+    try:
+        return parse_si(args.start), args.periods
+    except ValueError as error:
+        raise BenchError(f"{config}: the thd testbench's window: {error}") from error
+
+
 def transistor_thd(run_folder, load):
+    start, periods = thd_window()
     folder, _ = simulate("thd", BENCHES / "thd.sp", run_folder, load)
     waves = read_wrdata(folder / "thd.txt")
     time = waves[next(iter(waves))]
-    # the window of the thd row (signoff/catcal_ota.toml): the one period from 2 us
-    return float(thd_dbc(time, column(waves, "v(out)"), model.SIGNAL_HZ, 2e-6, 1))
+    return float(thd_dbc(time, column(waves, "v(out)"), model.SIGNAL_HZ, start, periods))
 
 
 def integrate_cycles(rtl=ROOT / "rtl" / "catcal_ctrl.sv"):

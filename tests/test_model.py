@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -235,3 +236,21 @@ def test_transistor_thd_runs_at_the_named_corners(corner, corners, wanted):
 def test_no_thd_corner_fails(corners):
     with pytest.raises(model_bench.BenchError):
         model_bench.thd_wanted("tt", corners)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_thd_window_is_read_from_the_thd_testbench():
+    assert model_bench.thd_window(CASES / "thd_window.toml") == (pytest.approx(3e-6), 2)
+
+
+def test_thd_window_of_the_project_parses():
+    start, periods = model_bench.thd_window()
+    assert start > 0 and periods >= 1
+
+
+@pytest.mark.parametrize("case", ["thd_window_no_harmonics.toml", "centroid_abba.tcl"])
+def test_thd_window_without_one_fails(case):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.thd_window(CASES / case)

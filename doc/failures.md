@@ -123,7 +123,9 @@ schematic, at tt unless a corner is named.
   benches/thd.sp itself and read its own window, 10 to 30 µs, from a record that now ends at 12 µs,
   so model_thd_agreement and model_residual failed in CI, and with them the bias fault, whose row
   then failed without the fault too. Fix: the model testbench reads the thd row's window, one period
-  from 2 µs (0.72 dB against 0.72 dB before at tt).
+  from 2 µs (0.72 dB against 0.72 dB before at tt). It first held a copy of that window; it now reads
+  the window from the thd testbench's post command in signoff/catcal_ota.toml, so the two cannot
+  drift apart (0.71 dB at tt in a model run after the change).
 
 ## Drawn core
 
@@ -272,3 +274,26 @@ reused blocks extracted.
   transconductance is the cmfb part's current over n·kT/q, so its crossover is set by that current,
   and the gate on cmfb and on the sense node brings their poles down to it. Fix: the cmfb parts kept
   at w = 8, l = 0.5 and the mirror at 1 µm² a device.
+
+## Testbench time
+
+Runs here are single runs of the testbenches at tt, alone on the machine, and the comparisons named
+in each testbench's comment.
+
+- **The tone of both system testbenches ran at reltol 1e-3, not 1e-4.** They stopped at 10.9 µs, set
+  `option reltol=1e-4` and resumed, and their comments said the tone ran at 1e-4. ngspice takes the
+  tolerance when the transient is set up, so the resumed run kept 1e-3: catcal_ota's system
+  testbench at tt took the same 3588 time points with and without the line. Fix: the stop and the
+  option are gone; both run at 1e-3 and a 10 ns step throughout, and their comments give the
+  comparison with 1e-4 and 5 ns (offsets to 0.1 µV, THD to 0.02 dB).
+- **CI took 32.1 minutes and 13,873 CPU-s** against 30 minutes and 12,000 s. The testbenches' 10 MHz
+  pulse clock set four breakpoints a period, and ngspice restarts from a small step at each one, so
+  the clock set most of the time points though only the controller sees it: 9877 time points in
+  catcal_ota's system testbench at tt against 3577 with the clock below (32.5 against 20.5 s of CPU),
+  and 4733 against 1295 in the thd testbench at reltol 1e-3. Fix: in the system, calibration and thd
+  testbenches the clock is a sine that the kit inverter at the controller's input squares into
+  1.7 ns edges, its phase set so that the controller takes the enable at the same edge as before
+  (done 6.40 µs after enable at the four corners); the thd testbenches run at reltol 1e-3 and 10 ns,
+  the same THD to 0.02 dB as at 1e-4 and 5 ns at every corner they run. The power testbenches keep
+  the pulse, since they judge the digital supply's current, and so do the datasheet's calibration
+  and thd_amplitude testbenches, which CI does not run and whose recorded runs were made with it.
