@@ -287,11 +287,15 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
      - The catcal_ota system testbench ends at 22 µs and reads its THD over the one period from
        12 µs. catcal_fd's seeded parts calibrate and read the offset without the tone
        (``fd_calibration``, 10 µs), and only the nominal part plays the tone (``fd_system``). Both
-       system testbenches run at reltol 1e-3 and a 10 ns step until the tone and at 1e-4 for it,
-       and both THD testbenches read one period from 2 µs of a 12 µs run; each change read the
-       same figures on the runs named in the testbench's comment. .ci/run prints its own CPU time:
-       13,873 s and 32.1 minutes in the last run, over both bounds (README, Results).
-     - the CPU time printed by .ci/run; not met
+       system testbenches run at reltol 1e-3 and a 10 ns step (a resume at 1e-4 for the tone had
+       not taken effect), and both THD testbenches at reltol 1e-3 and 10 ns read one period from
+       2 µs of a 12 µs run. The system, calibration and THD testbenches take the controller's clock
+       as a sine squared by the kit inverter, whose phase keeps the edge that takes the enable: a
+       pulse source's breakpoints set most of their time points (doc/failures.md, Testbench time).
+       Each change read the same figures on the runs named in the testbench's comment. .ci/run
+       prints its own CPU time: 13,873 s and 32.1 minutes before the clock and THD changes, 5,302 s
+       and 13.0 minutes in the last run (README, Results).
+     - the CPU time and the wall time of .ci/run's last fresh-clone run, 5,302 s and 13.0 minutes
    * - G4
      - cc_bias takes 8,599 µm², 40 % of the blocks' area, and the macro is 1.43 times its blocks.
        catcal_fd reuses both.

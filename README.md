@@ -105,7 +105,7 @@ that its testbench simulates on the same views. Offsets are nominal except where
 | comparator idle current (nA) | ≤ 100 | 18.1 | 15.5 | 23.8 | 13.8 | comparator |
 | comparator offset σ, 10 seeds (mV) | ≤ 5 | 1.79 | 1.73 | | | comparator |
 | DAC carry 31→32, worst of 10 seeds at tt (LSB) | ≤ 0.25 | 0.091 | | | | dac |
-| model THD against transistors (dB) | ≤ 3 | 0.72 | | | | model |
+| model THD against transistors (dB) | ≤ 3 | 0.71 | | | | model |
 | model residual after the search (mV) | ≤ 1.0 | 0.426 | 0.446 | 0.480 | 0.398 | model |
 | dynamic range, model (dB), stretch | ≥ 66 | 69.8 | | | | model |
 | routing violations of catcal_ctrl | 0 | 0 | | | | flow |
@@ -154,15 +154,15 @@ as iref^0.8, because the tail no longer follows iref while the DAC units do. At 
 is smallest, the trim testbench (`--at iref_ua=7,8,10,12`) gives 15.5, 17.2, 20.5 and 23.8 mV, so
 iref must stay above 7 µA (30 % low). At 12 µA the LSB reaches 0.914 mV at ss_hot.
 
-The last run of `.ci/run` on a fresh clone with an empty HOME took 32.1 minutes on 8 cores and
-printed a CPU time of 13,873 s (user and system, children included), with `make sim` beside `make
-test` and the eight configurations side by side. Both are over the 30 minutes and 12,000 s set for
-CI. On this machine one run of catcal_ota's system testbench at tt, alone, took 135 s of CPU with
-the tolerances of before (reltol 1e-4, 5 ns), against 67 s on the machine of the change that
-shortened it to 22 µs; catcal_ota's system testbench and catcal_fd's calibration testbench take most
-of the time. The run ends in SIGNOFF OPEN for catcal_ota, whose one open row is the tail headroom,
-SIGNOFF OPEN for catcal_fd, whose open rows are the three in signoff/pending, and SIGNOFF PASS for
-the five blocks and the macro.
+The last run of `.ci/run` on a fresh clone with an empty HOME took 13.0 minutes on 8 cores and
+printed a CPU time of 5,302 s (user and system, children included), with `make sim` beside `make
+test` and the eight configurations side by side, within the 30 minutes and 12,000 s set for CI. Of
+its 13 minutes, the spec checks of catcal_ota and catcal_fd took 663 and 633 s, side by side. The
+system, calibration and thd testbenches take the controller's clock as a sine that the kit inverter
+at its input squares, since a pulse source's four breakpoints a period set most of their time
+points, and the thd testbenches run at reltol 1e-3; the run before these changes took 32.1 minutes
+and 13,873 s (doc/failures.md, Testbench time). The run ends in SIGNOFF OPEN for catcal_ota, whose one open row is the tail headroom, SIGNOFF OPEN for catcal_fd,
+whose open rows are the three in signoff/pending, and SIGNOFF PASS for the five blocks and the macro.
 
 ## Layout
 
@@ -275,7 +275,7 @@ the other blocks extracted. Offset is
 |---|---|---|---|---|---|---|
 | fd_main_tt: offset after the IP's own trim (mV) | ≤ 1.0 | 0.352 | | | | fd_system |
 | fd_main_thd_tt: THD after the IP's own trim, 1.0 Vppd, 2.4 pF a side (dBc) | ≤ −60 | −88.9 | | | | fd_system |
-| fd_offset_trimmed, worst of 10 seeds (mV), missed | ≤ 1.0 | 0.338 | 0.804 | 0.439 | 1.064 | fd_calibration |
+| fd_offset_trimmed, worst of 10 seeds (mV), missed | ≤ 1.0 | 0.338 | 0.804 | 0.439 | 1.063 | fd_calibration |
 | fd_offset_untrimmed, worst of 10 seeds (mV) | | 7.51 | 7.94 | 7.53 | 7.70 | fd_calibration |
 | fd_cal_done (µs) | ≤ 8 | 6.40 | 6.40 | 6.40 | 6.40 | fd_calibration |
 | fd_thd, 2.4 pF a side, vicm 0.9 V (dBc) | ≤ −60 | −88.9 | −79.5 | −88.3 | −91.2 | fd_thd |
