@@ -293,9 +293,11 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
        as a sine squared by the kit inverter, whose phase keeps the edge that takes the enable: a
        pulse source's breakpoints set most of their time points (doc/failures.md, Testbench time).
        Each change read the same figures on the runs named in the testbench's comment. .ci/run
-       prints its own CPU time: 13,873 s and 32.1 minutes before the clock and THD changes, 5,302 s
-       and 13.0 minutes in the last run (README, Results).
-     - the CPU time and the wall time of .ci/run's last fresh-clone run, 5,302 s and 13.0 minutes
+       prints its own CPU time: 13,873 s and 32.1 minutes before the clock and THD changes, on a
+       machine whose speed was not measured; 5,302 s and 13.0 minutes after them on the next
+       machine; and 11,592 s and 28.2 minutes for a commit that differs only in documents, on a
+       machine where a single system run takes twice the CPU time (README, Results).
+     - the CPU time and the wall time of .ci/run's last fresh-clone run, 11,592 s and 28.2 minutes
    * - G4
      - cc_bias takes 8,599 µm², 40 % of the blocks' area, and the macro is 1.43 times its blocks.
        catcal_fd reuses both.
