@@ -92,12 +92,16 @@ noise-contributors: all
 	grep -h '^contributor' build/signoff/schematic.sim.noise_contributors/spec/noise_contributors/*/run.log
 
 # every configuration runs, side by side, into a log of its own; the logs are printed in turn and the
-# pending list after them
+# pending list after them. catcal_fd runs at a lower priority: catcal_ota's spec check is followed by
+# fault runs that keep few cores busy, so it is made to end first, and catcal_fd fills the cores
+# while those faults run
 signoff: all layout
 	@mkdir -p build/signoff-logs
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    name=$$(basename $$config .toml); rm -f build/signoff-logs/$$name.status; \
-	    ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status ) & \
+	    priority=0; test $$name = catcal_fd && priority=5; \
+	    ( nice -n $$priority signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
+	      echo $$? > build/signoff-logs/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    name=$$(basename $$config .toml); \
