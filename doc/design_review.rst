@@ -295,9 +295,12 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
        Each change read the same figures on the runs named in the testbench's comment. .ci/run
        prints its own CPU time: 13,873 s and 32.1 minutes before the clock and THD changes, on a
        machine whose speed was not measured; 5,302 s and 13.0 minutes after them on the next
-       machine; and 11,592 s and 28.2 minutes for a commit that differs only in documents, on a
-       machine where a single system run takes twice the CPU time (README, Results).
-     - the CPU time and the wall time of .ci/run's last fresh-clone run, 11,592 s and 28.2 minutes
+       machine; 12,130 s and 29.9 minutes for the same testbenches on a slower machine, where
+       catcal_ota's fault runs held the last four minutes nearly alone. Every configuration then
+       took KLU (the same iterations in about 13 % less CPU), and catcal_fd's sign-off a lower
+       priority, so that those fault runs overlap its runs: 8,240 s and 19.5 minutes on that
+       machine (README, Results).
+     - the CPU time and the wall time of .ci/run's last fresh-clone run, 8,240 s and 19.5 minutes
    * - G4
      - cc_bias takes 8,599 µm², 40 % of the blocks' area, and the macro is 1.43 times its blocks.
        catcal_fd reuses both.

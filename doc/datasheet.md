@@ -102,7 +102,7 @@ model. The runs are listed under Runs.
 | open-loop gain of cc_ota alone | 2 pF, DAC at code 32 | 40.45 | 41.51 | 42.23 | dB | ≥ 40 (project) | cc_ota extracted, cc_bias and cc_trimdac schematic | A |
 | DAC full-scale current | cc_trimdac with cc_bias | 17.6 | 18.6 | 18.6 | µA | 15.8 to 20.0 (project) | cc_trimdac extracted, cc_bias schematic | A |
 | tail unit current, 85 °C over −40 °C | cc_bias alone, drain at 0.4 V | 1.319 | 1.321 | 1.322 | | 1.15 to 1.5 (project) | extracted | A |
-| model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.67 | 0.71 | 1.89 | dB | ≤ 3 at tt | model | A, D |
+| model THD against transistors | 0.5 Vpp, 100 kHz, 2.4 pF | 0.67 | 0.73 | 1.89 | dB | ≤ 3 at tt | model | A, D |
 | residual offset after the search | half LSB, comparator, carry | 0.398 | 0.426 | 0.480 | mV | ≤ 1.0 (project) | model | A |
 | dynamic range | 0.5 Vpp sine over the noise | 68.8 | 69.8 | 70.8 | dB | ≥ 66 (stretch) | model | A |
 | slew rate | largest output current, 2.4 pF | 23.2 | 30.7 | 31.6 | V/µs | | model | A |

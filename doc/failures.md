@@ -297,3 +297,11 @@ in each testbench's comment.
   the same THD to 0.02 dB as at 1e-4 and 5 ns at every corner they run. The power testbenches keep
   the pulse, since they judge the digital supply's current, and so do the datasheet's calibration
   and thd_amplitude testbenches, which CI does not run and whose recorded runs were made with it.
+- **CI took 29.9 minutes and 12,130 CPU-s on a slower machine**, against 30 minutes and 12,000 s,
+  with the testbenches that had taken 13.0 minutes and 5,302 s on the machine before. One run of
+  catcal_ota's system testbench at tt by ngspice alone took 39 to 67 s of CPU there against 20.5 s, and catcal_ota's
+  fault runs, which keep two to four cores busy, ran nearly alone for the last four minutes, since
+  both spec checks ended together. Fix: every configuration solves with KLU (`options = "klu"`
+  under `[spice]`), the same 17,766 iterations in that run in about 13 % less CPU, and catcal_fd's
+  sign-off runs at nice 5, so that catcal_ota's spec check ends first and its faults overlap
+  catcal_fd's runs: 19.5 minutes and 8,240 s on the same machine.
