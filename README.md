@@ -154,14 +154,15 @@ as iref^0.8, because the tail no longer follows iref while the DAC units do. At 
 is smallest, the trim testbench (`--at iref_ua=7,8,10,12`) gives 15.5, 17.2, 20.5 and 23.8 mV, so
 iref must stay above 7 µA (30 % low). At 12 µA the LSB reaches 0.914 mV at ss_hot.
 
-The last run of `.ci/run` on a fresh clone with an empty HOME took 19.5 minutes on 8 cores and
-printed a CPU time of 8,240 s (user and system, children included), with `make sim` beside `make
-test` and the eight configurations side by side, within the 30 minutes and 12,000 s set for CI. Of
-its 19.5 minutes, the spec checks of catcal_ota and catcal_fd took 697 and 1,069 s, side by side.
-Every configuration solves with KLU, and catcal_fd's sign-off runs at a lower priority (nice 5), so
-that catcal_ota's spec check ends first and the fault runs that follow it, which keep few cores
-busy, overlap catcal_fd's runs. The run before these two changes, on this machine, took 29.9 minutes
-and 12,130 s, and its catcal_ota fault runs held the last four minutes nearly alone; an earlier tree
+The last run of `.ci/run` on a fresh clone with an empty HOME took 19.4 minutes on 8 cores and
+printed a CPU time of 8,224 s (user and system, children included), with `make sim` beside `make
+test` and the eight configurations side by side, within the 30 minutes and 12,000 s set for CI; the
+run before it, of the same testbenches and configurations, took 19.5 minutes and 8,240 s. Of its
+19.4 minutes, the spec checks of catcal_ota and catcal_fd took 742 and 1,040 s, side by side. Every
+configuration solves with KLU, and catcal_fd's sign-off runs at a lower priority (nice 5), so that
+catcal_ota's spec check ends first and the fault runs that follow it, which keep few cores busy,
+overlap catcal_fd's runs. The run before these two changes, on this machine, took 29.9 minutes and
+12,130 s, and its catcal_ota fault runs held the last four minutes nearly alone; an earlier tree
 with the same testbenches took 13.0 minutes and 5,302 s on the machine before this one. Single runs
 give the part that each change plays, since the machine's own speed spreads: KLU takes the same
 iterations in about 13 % less CPU (three runs of each, side by side), while one deck, catcal_ota's
