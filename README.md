@@ -154,26 +154,26 @@ as iref^0.8, because the tail no longer follows iref while the DAC units do. At 
 is smallest, the trim testbench (`--at iref_ua=7,8,10,12`) gives 15.5, 17.2, 20.5 and 23.8 mV, so
 iref must stay above 7 µA (30 % low). At 12 µA the LSB reaches 0.914 mV at ss_hot.
 
-The last run of `.ci/run` on a fresh clone with an empty HOME took 19.4 minutes on 8 cores and
-printed a CPU time of 8,224 s (user and system, children included), with `make sim` beside `make
+The last run of `.ci/run` on a fresh clone with an empty HOME took 18.0 minutes on 8 cores and
+printed a CPU time of 7,664 s (user and system, children included), with `make sim` beside `make
 test` and the eight configurations side by side, within the 30 minutes and 12,000 s set for CI; the
-run before it, of the same testbenches and configurations, took 19.5 minutes and 8,240 s. Of its
-19.4 minutes, the spec checks of catcal_ota and catcal_fd took 742 and 1,040 s, side by side. Every
-configuration solves with KLU, and catcal_fd's sign-off runs at a lower priority (nice 5), so that
-catcal_ota's spec check ends first and the fault runs that follow it, which keep few cores busy,
-overlap catcal_fd's runs. The run before these two changes, on this machine, took 29.9 minutes and
-12,130 s, and its catcal_ota fault runs held the last four minutes nearly alone; an earlier tree
-with the same testbenches took 13.0 minutes and 5,302 s on the machine before this one. Single runs
-give the part that each change plays, since the machine's own speed spreads: KLU takes the same
-iterations in about 13 % less CPU (three runs of each, side by side), while one deck, catcal_ota's
-system testbench at tt run by ngspice alone, took 39 to 67 s of CPU here from one run to the next,
-and 20.5 s on the machine before (doc/failures.md, Testbench time). The system, calibration and thd
-testbenches take the controller's clock as a sine that the kit inverter at its input squares, since
-a pulse source's four breakpoints a period set most of their time points, and the thd testbenches
-run at reltol 1e-3; the run before that change took 32.1 minutes and 13,873 s on a machine whose
-speed was not measured. The run ends in SIGNOFF OPEN for catcal_ota, whose one open row is the tail
-headroom, SIGNOFF OPEN for catcal_fd, whose open rows are the three in signoff/pending, and SIGNOFF
-PASS for the five blocks and the macro.
+two runs before it, of the same testbenches and configurations, took 19.5 and 19.4 minutes and 8,240
+and 8,224 s. Of its 18.0 minutes, the spec checks of catcal_ota and catcal_fd took 659 and 972 s,
+side by side. Every configuration solves with KLU, and catcal_fd's sign-off runs at a lower priority
+(nice 5), so that catcal_ota's spec check ends first and the fault runs that follow it, which keep
+few cores busy, overlap catcal_fd's runs. The run before these two changes, on this machine, took
+29.9 minutes and 12,130 s, and its catcal_ota fault runs held the last four minutes nearly alone; an
+earlier tree with the same testbenches took 13.0 minutes and 5,302 s on the machine before this one.
+Single runs give the part that each change plays, since the machine's own speed spreads: KLU takes
+the same iterations in about 13 % less CPU (three runs of each, side by side), while one deck,
+catcal_ota's system testbench at tt run by ngspice alone, took 39 to 67 s of CPU here from one run
+to the next, and 20.5 s on the machine before (doc/failures.md, Testbench time). The system,
+calibration and thd testbenches take the controller's clock as a sine that the kit inverter at its
+input squares, since a pulse source's four breakpoints a period set most of their time points, and
+the thd testbenches run at reltol 1e-3; the run before that change took 32.1 minutes and 13,873 s on
+a machine whose speed was not measured. The run ends in SIGNOFF OPEN for catcal_ota, whose one open
+row is the tail headroom, SIGNOFF OPEN for catcal_fd, whose open rows are the three in
+signoff/pending, and SIGNOFF PASS for the five blocks and the macro.
 
 ## Layout
 
