@@ -7,7 +7,8 @@ place, the level-shifted PMOS mirror of cc_ota, and that change was reviewed the
 runs (L1). The review of the first cut and of the plans for the drawn core and the model added D1 to D8.
 The review of the drawn core and the model, and of the plan for a trim that holds over temperature,
 added E1 to E10 and P1 to P3. The review of the held trim and the all-drawn macro added G1 to G4, and
-the review of the plan for the fully differential version, catcal_fd, added F1 to F3. Each finding
+the review of the plan for the fully differential version, catcal_fd, added F1 to F3. The review
+of the documents for the buffer's use on the chip added U1. Each finding
 below gives the failing case,
 its severity, the fix taken and the test or run that covers it. A run named here is listed in the
 README with its result, or in ``signoff/pending`` while it is not met or not built.
@@ -335,3 +336,9 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
      - The CMFB holds the output CM at the input CM, so pairs A and B stay balanced at any input CM
        in range.
      - ``fd_input_cm_offset`` over 10 seeds at ss_cold and ss_hot
+   * - U1
+     - A switched-capacitor stage clocked on out during the search charges the open-loop output,
+       which the comparator reads as offset; the trim misses 1.0 mV.
+     - serious
+     - The datasheet and README require the load held still until done rises.
+     - not covered

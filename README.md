@@ -54,7 +54,8 @@ place their probe between the two, so every testbench uses the one top-level net
 After reset the controller holds normal mode with code 32 and done low. A rising cal_en clears done,
 ties both inputs to vcm and adds the half-LSB unit on tr. Each bit, MSB first, takes one cycle with
 the loop closed (the trial bit set), eight cycles with the loop open while the output integrates its
-residual, and one cycle in which the comparator is clocked. A bit is kept when out is above vcm.
+residual, and one cycle in which the comparator is clocked. A bit is kept when out is above vcm,
+so the load on out must be held still from cal_en rising to done rising.
 After bit 0 the controller closes the loop, drops the half unit and raises done, 64 cycles after
 cal_en rises (6.4 µs at 10 MHz). A falling cal_en or a low rst_n during the search restores code 32
 with done low. After done, the code and done are held until reset or the next rising cal_en.

@@ -15,7 +15,7 @@ through a 6-bit current DAC that injects into the mirror diode nodes.
 | vdd, vss | supply | 1.71 to 1.89 V |
 | vin | input | signal input, 0.65 to 1.15 V |
 | vcm | input | common-mode reference, 0.9 V, decoupled on the chip |
-| out | output | buffered signal, 1.6 to 2.4 pF load |
+| out | output | buffered signal, 1.6 to 2.4 pF load, held still from cal_en rising to done rising |
 | iref | input | 10 µA bias reference into the chip |
 | clk | input | 10 MHz controller clock |
 | rst_n | input | asynchronous reset, active low |
@@ -49,6 +49,9 @@ offset, and one cycle in which the comparator is clocked. The bit is kept when o
 After bit 0 the loop closes, the half unit is switched off and done rises. The code and done are
 held until reset or the next rising cal_en. A falling cal_en or a low rst_n during the search
 restores code 32 with done low. The output is not valid between cal_en rising and done rising.
+The load must also be held still over that interval: a sampling or switched-capacitor stage that
+switches on out during the search puts charge on the open-loop output, which the comparator reads
+as offset, and the trim then misses the specification's 1.0 mV.
 
 ![Calibration at tt](calibration.png)
 
