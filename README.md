@@ -155,12 +155,13 @@ as iref^0.8, because the tail no longer follows iref while the DAC units do. At 
 is smallest, the trim testbench (`--at iref_ua=7,8,10,12`) gives 15.5, 17.2, 20.5 and 23.8 mV, so
 iref must stay above 7 µA (30 % low). At 12 µA the LSB reaches 0.914 mV at ss_hot.
 
-The last run of `.ci/run` on a fresh clone with an empty HOME took 18.0 minutes on 8 cores and
-printed a CPU time of 7,664 s (user and system, children included), with `make sim` beside `make
-test` and the eight configurations side by side, within the 30 minutes and 12,000 s set for CI; the
-two runs before it, of the same testbenches and configurations, took 19.5 and 19.4 minutes and 8,240
-and 8,224 s. Of its 18.0 minutes, the spec checks of catcal_ota and catcal_fd took 659 and 972 s,
-side by side. Every configuration solves with KLU, and catcal_fd's sign-off runs at a lower priority
+The last run of `.ci/run` on a fresh clone with an empty HOME, at ebd5ab2, took 22.4 minutes on 8
+cores and printed a CPU time of 9,371 s (user and system, children included), with `make sim` beside
+`make test` and the eight configurations side by side, within the 30 minutes and 12,000 s set for
+CI; its spec checks of catcal_ota and catcal_fd took 856 and 1,228 s, side by side. The three runs
+before it, of the same testbenches and configurations, took 19.5, 19.4 and 18.0 minutes and 8,240,
+8,224 and 7,664 s; of the 18.0 minutes, at b21ae0b, the two spec checks took 659 and 972 s.
+Every configuration solves with KLU, and catcal_fd's sign-off runs at a lower priority
 (nice 5), so that catcal_ota's spec check ends first and the fault runs that follow it, which keep
 few cores busy, overlap catcal_fd's runs. The run before these two changes, on this machine, took
 29.9 minutes and 12,130 s, and its catcal_ota fault runs held the last four minutes nearly alone; an
