@@ -301,8 +301,10 @@ README with its result, or in ``signoff/pending`` while it is not met or not bui
        took KLU (the same iterations in about 13 % less CPU), and catcal_fd's sign-off a lower
        priority, so that those fault runs overlap its runs: 8,240 s and 19.5 minutes on that
        machine, and 8,224 s and 19.4 minutes, then 7,664 s and 18.0 minutes, then 9,371 s and 22.4
-       minutes, in the three runs after it (README, Results).
-     - the CPU time and the wall time of .ci/run's last fresh-clone run, 9,371 s and 22.4 minutes
+       minutes, then 8,061 s and 19.2 minutes at fabd0a5, in the four runs after it (README,
+       Results).
+     - the CPU time and the wall time of .ci/run's fresh-clone run at fabd0a5, 8,061 s and 19.2
+       minutes
    * - G4
      - cc_bias takes 8,599 µm², 40 % of the blocks' area, and the macro is 1.43 times its blocks.
        catcal_fd reuses both.

@@ -155,12 +155,12 @@ as iref^0.8, because the tail no longer follows iref while the DAC units do. At 
 is smallest, the trim testbench (`--at iref_ua=7,8,10,12`) gives 15.5, 17.2, 20.5 and 23.8 mV, so
 iref must stay above 7 µA (30 % low). At 12 µA the LSB reaches 0.914 mV at ss_hot.
 
-The last run of `.ci/run` on a fresh clone with an empty HOME, at ebd5ab2, took 22.4 minutes on 8
-cores and printed a CPU time of 9,371 s (user and system, children included), with `make sim` beside
+A run of `.ci/run` on a fresh clone with an empty HOME, at fabd0a5, took 19.2 minutes on 8
+cores and printed a CPU time of 8,061 s (user and system, children included), with `make sim` beside
 `make test` and the eight configurations side by side, within the 30 minutes and 12,000 s set for
-CI; its spec checks of catcal_ota and catcal_fd took 856 and 1,228 s, side by side. The three runs
-before it, of the same testbenches and configurations, took 19.5, 19.4 and 18.0 minutes and 8,240,
-8,224 and 7,664 s; of the 18.0 minutes, at b21ae0b, the two spec checks took 659 and 972 s.
+CI; its spec checks of catcal_ota and catcal_fd took 699 and 1,052 s, side by side. The four runs
+before it, of the same testbenches and configurations, took 18.0 to 22.4 minutes and 7,664 to
+9,371 s (doc/design_review.rst, G3).
 Every configuration solves with KLU, and catcal_fd's sign-off runs at a lower priority
 (nice 5), so that catcal_ota's spec check ends first and the fault runs that follow it, which keep
 few cores busy, overlap catcal_fd's runs. The run before these two changes, on this machine, took
